@@ -1,0 +1,67 @@
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+CELLS := unit_cell guard_ring guard_ring_ptap
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all gds netlists lvs-taps sizing attempts tables cost finger-width test signoff clean
+.DELETE_ON_ERROR:
+
+all: gds netlists
+
+gds: $(GDS)
+netlists: $(NETLISTS)
+
+build/gds/%.gds: layout/%.tcl lib/*.tcl sizing/sizes.tcl
+	@mkdir -p build/gds build/mag
+	@rm -f $@
+	$(MAGIC) layout/$*.tcl < /dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
+	@test -s $@
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	@rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1 || { cat build/netlist/$*.log; exit 1; }
+	@test -s $@
+
+TAPS := guard_ring guard_ring_ptap
+
+lvs-taps: $(TAPS:%=build/gds/%.gds) $(TAPS:%=build/netlist/%.spice)
+	tclsh check/tap_lvs.tcl $(TAPS)
+
+sizing:
+	tclsh sizing/bank.tcl
+
+attempts:
+	tclsh sizing/bank.tcl -attempts
+
+tables:
+	tclsh sizing/tables.tcl
+
+build/extracted/unit_cell.spice: build/gds/unit_cell.gds build/netlist/unit_cell.spice
+	signoff extract signoff/bank.toml unit_cell
+
+cost: build/extracted/unit_cell.spice
+	tclsh sizing/cost.tcl $<
+
+finger-width:
+	@mkdir -p build/finger_width
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/finger_width/
+	cd build/finger_width && OMP_NUM_THREADS=1 ngspice -b ../../sizing/finger_width.sp > run.log 2>&1
+	grep "^finger " build/finger_width/run.log
+
+test: all lvs-taps
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run signoff/bank.toml
+
+clean:
+	rm -rf build
