@@ -23,3 +23,27 @@ proc prim::port_label {name type llx lly urx ury index} {
     label $name c $type
     port make $index
 }
+
+# defaults overlaid by the given parameters; an unknown key is refused
+proc prim::merge_parameters {name defaults parameters} {
+    set checked $defaults
+    dict for {key value} $parameters {
+        if {![dict exists $checked $key]} {
+            error "$name: unknown parameter '$key'"
+        }
+        dict set checked $key $value
+    }
+    return $checked
+}
+
+# batch builds only: writes build/gds/NAME.gds and build/mag/NAME.mag
+proc prim::write_cell {name} {
+    file mkdir build/gds build/mag
+
+    # fixed seed, so every build writes the same geometry
+    random seed 1
+    gds write build/gds/$name.gds
+
+    # save renames the cell after its path, so it comes last
+    save build/mag/$name.mag
+}

@@ -7,13 +7,7 @@ proc prim::guard_ring_defaults {} {
 }
 
 proc prim::guard_ring_check {parameters} {
-    set checked [prim::guard_ring_defaults]
-    dict for {key value} $parameters {
-        if {![dict exists $checked $key]} {
-            error "guard_ring: unknown parameter '$key'"
-        }
-        dict set checked $key $value
-    }
+    set checked [prim::merge_parameters guard_ring [prim::guard_ring_defaults] $parameters]
     dict with checked {}
 
     if {$type ni {ntap ptap}} {

@@ -20,13 +20,7 @@ proc prim::unit_cell_rules {} {
 }
 
 proc prim::unit_cell_check {parameters} {
-    set checked [prim::unit_cell_defaults]
-    dict for {key value} $parameters {
-        if {![dict exists $checked $key]} {
-            error "unit_cell: unknown parameter '$key'"
-        }
-        dict set checked $key $value
-    }
+    set checked [prim::merge_parameters unit_cell [prim::unit_cell_defaults] $parameters]
     dict with checked {}
 
     if {$type ni {pmos nmos}} {
