@@ -170,7 +170,6 @@ proc cost::run {folder name text repeats} {
 }
 
 proc cost::main {netlist} {
-    variable benches
     variable repeats
     global here
     set sizes [budget::load_sizes [file join $here sizes.tcl]]
@@ -189,7 +188,7 @@ proc cost::main {netlist} {
     set units [dict get $sizes units]
     set per_unit [dict get $sizes stacks_per_unit]
     set reference [dict get $sizes stacks_reference]
-    set stacks [expr {$units * $per_unit + $reference}]
+    set stacks [dict get [budget::plan $sizes] stacks]
     set array_seconds [cost::run $folder array \
         [cost::deck $netlist $sizes [dict get $repeats array] $reference $per_unit $units] [dict get $repeats array]]
     set table [gmid::load [file join $here tables tt.tbl]]

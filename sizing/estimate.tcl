@@ -1,4 +1,7 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] lib unit_cell.tcl]
+if {[info commands budget::plan] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] budget.tcl]
+}
 
 namespace eval estimate {
     # pitches of an nmos trim unit column and of the rings, in um
@@ -119,7 +122,7 @@ proc estimate::device_count {sizes} {
     set stack [dict get $sizes stack]
     set unit [dict get $sizes trim_unit]
     set per_stack [expr {[dict get $stack fingers] + [dict get $stack cascodes] * [dict get $stack cascode_fingers]}]
-    set stacks [expr {[dict get $sizes units] * [dict get $sizes stacks_per_unit] + [dict get $sizes stacks_reference]}]
+    set stacks [dict get [budget::plan $sizes] stacks]
     set extent [prim::unit_cell_extent $stack]
     lassign [estimate::grid $stacks [dict get $extent width] [dict get $extent height]] columns rows
     set pmos_spare [expr {($columns * $rows - $stacks) * $per_stack}]
@@ -151,7 +154,7 @@ proc estimate::device_count {sizes} {
 proc estimate::area {sizes} {
     variable pitches
     set stack [dict get $sizes stack]
-    set stacks [expr {[dict get $sizes units] * [dict get $sizes stacks_per_unit] + [dict get $sizes stacks_reference]}]
+    set stacks [dict get [budget::plan $sizes] stacks]
     set extent [prim::unit_cell_extent $stack]
     set width [dict get $extent width]
     set height [dict get $extent height]

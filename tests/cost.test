@@ -1,24 +1,8 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-set root [pwd]
-if {![info exists env(PDK_ROOT)]} {
-    set env(PDK_ROOT) /opt/pdk
-}
+source [file join [pwd] tests helpers.tcl]
 source $root/sizing/cost.tcl
-
-proc scratch {name} {
-    set folder [file join $::root build tests $name]
-    file delete -force $folder
-    file mkdir $folder
-    return $folder
-}
-
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
 
 test cost-count {devices, nodes, resistors and capacitors of a hand-made netlist} -body {
     # nodes x g s__1 s da ga; ground is not a node

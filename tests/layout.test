@@ -1,9 +1,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-if {![info exists env(PDK_ROOT)]} {
-    set env(PDK_ROOT) /opt/pdk
-}
+source [file join [pwd] tests helpers.tcl]
 set magicrc $env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 source lib/unit_cell.tcl
@@ -14,20 +12,6 @@ set stack [dict get $sizes stack]
 # one folder for each run, because two runs can share the work tree
 set work build/tests/layout.[pid]
 file delete -force $work
-
-proc write_file {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 proc close_to {value expected} {
     return [expr {abs($value - $expected) < 1e-9}]

@@ -1,10 +1,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-set root [pwd]
-if {![info exists env(PDK_ROOT)]} {
-    set env(PDK_ROOT) /opt/pdk
-}
+source [file join [pwd] tests helpers.tcl]
 source $root/sizing/limits.tcl
 source $root/sizing/budget.tcl
 source $root/sizing/estimate.tcl
@@ -17,26 +14,6 @@ proc near {value expected tolerance} {
         return ok
     }
     return "$value is not within $tolerance of $expected"
-}
-
-proc scratch {name} {
-    set folder [file join $::root build tests $name]
-    file delete -force $folder
-    file mkdir $folder
-    return $folder
-}
-
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # mismatch against hand calculations
