@@ -56,17 +56,17 @@ The plan of the bank was reviewed against its specification before design work s
      - About 3 core-hours of benches at 1 s an operating point against 60 minutes on 2 cores.
      - high
      - Measure the cost on the first extracted cell, start runs from node sets and step through sweeps.
-     - ``make cost``: 1.03 s a start from node sets and 0.37 s a sweep step for the bank, 46.5 minutes of benches on 2 cores, so the budget does not close yet (simulation cost document)
+     - ``make cost``: 1.03 s a start from node sets and 0.37 s a sweep step for the bank, scaled from one stack; ``make offsets`` on the extracted unit array: 3.7 s to 4.6 s an operating point for the PMOS side alone, so the budget does not close (simulation cost document)
    * - R10
      - Gate area and a ring of whole dummy stacks put the bank near 55,000 to 65,000 µm².
      - low
      - Dummy ring one finger wide and an area estimate.
-     - ``make sizing``: about 110,000 µm², so the stretch row of 30,000 µm² will be missed
+     - ``make sizing``: about 110,000 µm²; the drawn unit array alone takes 101,060 µm², so the stretch row of 30,000 µm² will be missed
    * - R11
      - 10 µm fingers give about 5,900 devices and 5 core-hours.
      - high
      - Measure the cost of an extracted point before the bank is drawn; revisit sizes before thinning benches.
-     - ``make cost`` and ``make finger-width``: the model leaves its range above 10 µm (Vsg rises by 212 mV from 10 µm to 80 µm fingers), so the fingers stay at 10 µm and the bank holds about 3,026 devices
+     - ``make cost`` and ``make finger-width``: the model leaves its range above 10 µm (Vsg rises by 212 mV from 10 µm to 80 µm fingers), so the fingers stay at 10 µm and the bank holds about 3,026 devices. Node X is strapped over the stacks of each unit in ``unit_array``, whose extraction holds 1,720 devices and 31,889 resistors
    * - R12
      - A series resistor in the gate line turns the M1 gate current into an offset of several mV.
      - medium

@@ -24,6 +24,14 @@ proc prim::port_label {name type llx lly urx ury index} {
     port make $index
 }
 
+# Magic layer names of a device type: diffusion and its contact, body tap and its contact
+proc prim::diffusion_types {type} {
+    if {$type eq "pmos"} {
+        return {diff pdiff diff_contact_type pdc tap_type nsd tap_contact_type nsc}
+    }
+    return {diff ndiff diff_contact_type ndc tap_type psd tap_contact_type psc}
+}
+
 # defaults overlaid by the given parameters; an unknown key is refused
 proc prim::merge_parameters {name defaults parameters} {
     set checked $defaults

@@ -3,7 +3,7 @@ namespace eval prim {}
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 proc prim::guard_ring_defaults {} {
-    return {type ntap box {0 0 20 20} width 0.5 net {}}
+    return {type ntap box {0 0 20 20} width 0.5 net {} labels 1}
 }
 
 proc prim::guard_ring_check {parameters} {
@@ -37,6 +37,10 @@ proc prim::guard_ring_check {parameters} {
     # the well ring reaches 0.24 um into the hole and needs 0.62 um across it
     if {$type eq "ntap" && min($urx - $llx, $ury - $lly) < 1.10} {
         error "guard_ring: the hole of an ntap ring must be at least 1.10 um wide (NW.e with NW.b)"
+    }
+
+    if {$labels ni {0 1}} {
+        error "guard_ring: labels must be 0 or 1, not '$labels'"
     }
 
     if {$net eq ""} {
@@ -109,8 +113,10 @@ proc prim::guard_ring_draw {parameters} {
         prim::paint_rect nwell $well_right $well_bottom $outer_right $well_top
     }
 
-    set middle [expr {($llx + $urx) / 2.0}]
-    prim::port_label $net m1 [expr {$middle - 0.1}] $bottom [expr {$middle + 0.1}] $lly 1
+    if {$labels} {
+        set middle [expr {($llx + $urx) / 2.0}]
+        prim::port_label $net m1 [expr {$middle - 0.1}] $bottom [expr {$middle + 0.1}] $lly 1
+    }
 
     return [dict create box [list $left $bottom $right $top]]
 }

@@ -3,7 +3,7 @@ namespace eval prim {}
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 proc prim::unit_cell_defaults {} {
-    return {type pmos w 10 l 1 lc 0.5 fingers 2 cascode_fingers 2 cascodes 2}
+    return {type pmos w 10 l 1 lc 0.5 fingers 2 cascode_fingers 2 cascodes 2 labels 1}
 }
 
 # rules and pitches in um
@@ -12,8 +12,9 @@ proc prim::unit_cell_rules {} {
         contact 0.16 diff_contact 0.07 poly_contact 0.07
         sd 0.60 sd_metal 0.36 via_height 0.20 via_inset 0.05
         tap 0.60 tap_metal 0.46 tap_gap 0.50
-        well_tap 0.24
+        well_tap 0.24 tap_contact_pitch 5.0
         track 0.50 track_gap 0.30 track_clear 0.40 edge_clear 0.30
+        stub 0.30 metal2_space 0.21
         strap_max 1.00 strap_space 0.50 strap_pitch 3.0
         latchup 20.0
     }
@@ -47,8 +48,11 @@ proc prim::unit_cell_check {parameters} {
             error "unit_cell: $key must be an even integer of at least 2, not '$value'"
         }
     }
-    if {$cascodes ni {1 2}} {
-        error "unit_cell: cascodes must be 1 or 2, not '$cascodes'"
+    if {$cascodes ni {0 1 2}} {
+        error "unit_cell: cascodes must be 0, 1 or 2, not '$cascodes'"
+    }
+    if {$labels ni {0 1}} {
+        error "unit_cell: labels must be 0 or 1, not '$labels'"
     }
 
     set rules [prim::unit_cell_rules]
@@ -81,10 +85,7 @@ proc prim::unit_cell_sequence {parameters} {
         }
     }
 
-    set blocks {a}
-    if {$cascodes == 2} {
-        lappend blocks b
-    }
+    set blocks [lrange {a b} 0 [expr {$cascodes - 1}]]
     foreach block $blocks {
         for {set j 1} {$j <= $cascode_fingers} {incr j} {
             lappend gates g$block
@@ -95,6 +96,11 @@ proc prim::unit_cell_sequence {parameters} {
     for {set k 1} {$k <= $half} {incr k} {
         lappend gates g
         lappend regions [expr {$k % 2 ? "s" : "x"}]
+    }
+
+    # without cascodes the inner node is the drain
+    if {$cascodes == 0} {
+        set regions [lmap region $regions {expr {$region eq "x" ? "d" : $region}}]
     }
     return [list $regions $gates]
 }
@@ -122,6 +128,11 @@ proc prim::unit_cell_straps {parameters} {
     set count [expr {$period * $groups + 1}]
     set pitch [expr {double($w) / $count}]
     set width [expr {min([dict get $rules strap_max], $pitch - [dict get $rules strap_space])}]
+
+    # a lone cascode drain row takes a Metal2 stub between two straps
+    if {[dict get $parameters cascodes] > 0 && [dict get $parameters cascode_fingers] == 2} {
+        set width [expr {min($width, $pitch - [dict get $rules stub] - 2 * [dict get $rules metal2_space])}]
+    }
     # round down to 10 nm, with a margin so that a width of exactly 0.30 um
     # computed as 0.2999... is not cut to 0.29 um
     set width [expr {floor($width * 100 + 1e-6) / 100.0}]
@@ -147,6 +158,16 @@ proc prim::unit_cell_tracks {} {
     return [list $inner $outer]
 }
 
+# metal2 reach shared by every port, from the top region row to the bottom one
+proc prim::unit_cell_reach {parameters} {
+    set rules [prim::unit_cell_rules]
+    dict with rules {}
+    set height [dict get [prim::unit_cell_extent $parameters] height]
+    set column_bottom [expr {$well_tap + $tap + $tap_gap}]
+    return [list [expr {$column_bottom + ($sd - $sd_metal) / 2.0}] \
+        [expr {$height - $column_bottom - ($sd - $sd_metal) / 2.0}]]
+}
+
 # outline in um, from the column and the rule pitches alone
 proc prim::unit_cell_extent {parameters} {
     set parameters [prim::unit_cell_check $parameters]
@@ -165,17 +186,8 @@ proc prim::unit_cell_draw {parameters} {
     dict with rules {}
     dict with parameters {}
 
-    if {$type eq "pmos"} {
-        set diff pdiff
-        set diff_contact_type pdc
-        set tap_type nsd
-        set tap_contact_type nsc
-    } else {
-        set diff ndiff
-        set diff_contact_type ndc
-        set tap_type psd
-        set tap_contact_type psc
-    }
+    set layers [prim::diffusion_types $type]
+    dict with layers {}
     lassign [prim::unit_cell_sequence $parameters] regions gates
 
     lassign [prim::unit_cell_tracks] inner outer
@@ -264,77 +276,115 @@ proc prim::unit_cell_draw {parameters} {
         set tap_left [expr {$left + $well_tap}]
         set tap_right [expr {$right - $well_tap}]
         prim::paint_rect $tap_type $tap_left [expr {$middle - $tap / 2.0}] $tap_right [expr {$middle + $tap / 2.0}]
-        prim::paint_rect $tap_contact_type [expr {$tap_left + $diff_contact}] [expr {$middle - $contact / 2.0}] \
-            [expr {$tap_right - $diff_contact}] [expr {$middle + $contact / 2.0}]
+        # a few contacts a strip, because a full row of them turns into hundreds
+        # of resistor branches on the well tie of an extracted array
+        set first [expr {$tap_left + $diff_contact + $contact / 2.0}]
+        set last [expr {$tap_right - $diff_contact - $contact / 2.0}]
+        set count [expr {max(2, int(floor(($last - $first) / $tap_contact_pitch)) + 1)}]
+        for {set k 0} {$k < $count} {incr k} {
+            set x [prim::snap [expr {$first + $k * ($last - $first) / ($count - 1)}]]
+            prim::paint_rect $tap_contact_type [expr {$x - $contact / 2.0}] [expr {$middle - $contact / 2.0}] \
+                [expr {$x + $contact / 2.0}] [expr {$middle + $contact / 2.0}]
+        }
         prim::paint_rect m1 $tap_left [expr {$middle - $tap_metal / 2.0}] $tap_right [expr {$middle + $tap_metal / 2.0}]
         dict lappend metal_spans s [list $middle [expr {$tap_metal / 2.0}]]
     }
 
+    lassign [prim::unit_cell_reach $parameters] reach_bottom reach_top
+    set pins {}
+
     # metal2 straps with a via row on every region of their own net
     set plan [prim::unit_cell_straps $parameters]
     set strap_width [dict get $plan width]
-    set label_slots {}
-    foreach slot [dict get $plan slots] {
+    set slots [dict get $plan slots]
+    set drain [expr {$cascodes == 0 ? "d" : "x"}]
+    foreach slot $slots {
         lassign $slot kind centre
         switch $kind {
             s {set nets {s}}
-            x {set nets {x}}
+            x {set nets [list $drain]}
             d {set nets {da db}}
         }
         foreach net $nets {
-            if {![dict exists $metal_spans $net] || [llength [dict get $metal_spans $net]] < 2} {
+            if {![dict exists $metal_spans $net]} {
                 continue
             }
             set rows [dict get $metal_spans $net]
-            set upper -1e9
-            set bottom 1e9
+            if {$kind eq "d"} {
+                set upper -1e9
+                set bottom 1e9
+            } else {
+                set upper $reach_top
+                set bottom $reach_bottom
+            }
             foreach row $rows {
-                lassign $row middle reach
-                set upper [expr {max($upper, $middle + $reach)}]
-                set bottom [expr {min($bottom, $middle - $reach)}]
+                lassign $row middle half
+                set upper [expr {max($upper, $middle + $half)}]
+                set bottom [expr {min($bottom, $middle - $half)}]
             }
             set strap_left [expr {$centre - $strap_width / 2.0}]
             set strap_right [expr {$centre + $strap_width / 2.0}]
-            prim::paint_rect m2 $strap_left $bottom $strap_right $upper
-            foreach row $rows {
-                set middle [lindex $row 0]
-                prim::paint_rect via1 [expr {$strap_left + $via_inset}] [expr {$middle - $via_height / 2.0}] \
-                    [expr {$strap_right - $via_inset}] [expr {$middle + $via_height / 2.0}]
+            prim::unit_cell_pin pins $net $strap_left $bottom $strap_right $upper \
+                [lmap row $rows {lindex $row 0}] $via_height $via_inset
+        }
+    }
+
+    # a lone cascode drain row gets a stub between the first or last two straps
+    if {$cascodes > 0 && $cascode_fingers == 2} {
+        set gaps [list da [prim::snap [expr {([lindex $slots 0 1] + [lindex $slots 1 1]) / 2.0}]]]
+        lappend gaps db [prim::snap [expr {([lindex $slots end-1 1] + [lindex $slots end 1]) / 2.0}]]
+        foreach {net centre} $gaps {
+            if {![dict exists $metal_spans $net]} {
+                continue
             }
-            if {![dict exists $label_slots $net]} {
-                dict set label_slots $net [list $strap_left $bottom $strap_right $upper]
+            prim::unit_cell_pin pins $net [expr {$centre - $stub / 2.0}] $reach_bottom \
+                [expr {$centre + $stub / 2.0}] $reach_top \
+                [lmap row [dict get $metal_spans $net] {lindex $row 0}] $via_height $via_inset
+        }
+    }
+
+    # gate pins over the left tracks and, for the second cascode, the right inner track
+    foreach {net centre} [list g $outer ga $inner gb [expr {$w - $inner}]] {
+        if {![dict exists $track_spans $net]} {
+            continue
+        }
+        set middles {}
+        foreach span $gate_spans {
+            lassign $span gate bottom upper
+            if {$gate eq $net} {
+                lappend middles [expr {($bottom + $upper) / 2.0}]
             }
         }
+        prim::unit_cell_pin pins $net [expr {$centre - $track / 2.0}] $reach_bottom \
+            [expr {$centre + $track / 2.0}] $reach_top $middles $via_height [expr {($track - $via_height) / 2.0}]
     }
 
     # ports
-    set index 1
-    foreach net {s g x ga da gb db} {
-        if {$net in {gb db} && $cascodes < 2} {
-            continue
+    if {$labels} {
+        set index 1
+        foreach net [expr {$cascodes == 0 ? {s g d} : {s g x ga da gb db}}] {
+            if {![dict exists $pins $net]} {
+                continue
+            }
+            lassign [lindex [dict get $pins $net] 0] llx lly urx ury
+            set middle [expr {($lly + $ury) / 2.0}]
+            prim::port_label $net m2 $llx [expr {$middle - 0.1}] $urx [expr {$middle + 0.1}] $index
+            incr index
         }
-        if {[dict exists $track_spans $net]} {
-            lassign [dict get $track_spans $net] bottom upper
-            set centre [expr {$net eq "g" ? $outer : $inner}]
-            set middle [expr {($bottom + $upper) / 2.0}]
-            prim::port_label $net m1 [expr {$centre - $track / 2.0}] [expr {$middle - 0.1}] \
-                [expr {$centre + $track / 2.0}] [expr {$middle + 0.1}] $index
-        } elseif {[dict exists $label_slots $net]} {
-            lassign [dict get $label_slots $net] strap_left bottom strap_right upper
-            set middle [expr {($bottom + $upper) / 2.0}]
-            prim::port_label $net m2 $strap_left [expr {$middle - 0.1}] $strap_right [expr {$middle + 0.1}] $index
-        } else {
-            # a lone drain row is labelled between the first two straps
-            set row [lindex [dict get $metal_spans $net] 0]
-            lassign $row middle reach
-            set first [lindex [dict get $plan slots] 0 1]
-            set second [lindex [dict get $plan slots] 1 1]
-            set x [expr {($first + $second) / 2.0}]
-            prim::port_label $net m1 [expr {$x - 0.1}] [expr {$middle - $reach}] [expr {$x + 0.1}] \
-                [expr {$middle + $reach}] $index
-        }
-        incr index
     }
 
+    dict set extent pins $pins
+    dict set extent reach [list $reach_bottom $reach_top]
     return $extent
+}
+
+# metal2 pin with a via1 row at each given height, recorded by net
+proc prim::unit_cell_pin {pins_name net llx lly urx ury middles via_height via_inset} {
+    upvar 1 $pins_name pins
+    prim::paint_rect m2 $llx $lly $urx $ury
+    foreach middle $middles {
+        prim::paint_rect via1 [expr {$llx + $via_inset}] [expr {$middle - $via_height / 2.0}] \
+            [expr {$urx - $via_inset}] [expr {$middle + $via_height / 2.0}]
+    }
+    dict lappend pins $net [list $llx $lly $urx $ury]
 }

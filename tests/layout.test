@@ -165,16 +165,33 @@ test unit_cell_check-21 {one or two cascodes are accepted} -body {
 
 test unit_cell_check-22 {three cascodes are refused} -body {
     prim::unit_cell_check {cascodes 3}
-} -returnCodes error -match glob -result "unit_cell: cascodes must be 1 or 2, not '3'"
+} -returnCodes error -match glob -result "unit_cell: cascodes must be 0, 1 or 2, not '3'"
 
 # three strap slots of w/3 with 0.50 um between them
 test unit_cell_check-23 {w of 2.40 um leaves straps of 0.30 um} -body {
-    list [dict get [prim::unit_cell_straps [prim::unit_cell_check {w 2.4}]] width]
+    list [dict get [prim::unit_cell_straps [prim::unit_cell_check {w 2.4 cascodes 0}]] width]
 } -result 0.3
 
 test unit_cell_check-24 {w of 2.39 um leaves straps below 0.30 um} -body {
-    prim::unit_cell_check {w 2.39}
+    prim::unit_cell_check {w 2.39 cascodes 0}
 } -returnCodes error -match glob -result "unit_cell: w = 2.39 um leaves Metal2 straps of 0.29 um, below 0.30 um"
+
+# with lone cascode drains each gap also holds a 0.30 um stub and two 0.21 um spaces
+test unit_cell_check-24a {w of 3.06 um leaves straps of 0.30 um beside the drain stubs} -body {
+    list [dict get [prim::unit_cell_straps [prim::unit_cell_check {w 3.06}]] width]
+} -result 0.3
+
+test unit_cell_check-24b {w of 3.05 um leaves straps below 0.30 um beside the drain stubs} -body {
+    prim::unit_cell_check {w 3.05}
+} -returnCodes error -match glob -result "unit_cell: w = 3.05 um leaves Metal2 straps of 0.29 um, below 0.30 um"
+
+test unit_cell_check-24c {zero cascodes make a plain device with its drain named d} -body {
+    prim::unit_cell_sequence [prim::unit_cell_check {cascodes 0 fingers 4}]
+} -result {{d s d s d} {g g g g}}
+
+test unit_cell_check-24d {labels must be 0 or 1} -body {
+    prim::unit_cell_check {labels 2}
+} -returnCodes error -match glob -result "unit_cell: labels must be 0 or 1, not '2'"
 
 # column of 7 x 0.60 + 4 x 0.50 + 2 l, centre at half of it plus the 0.50 um tap gap
 test unit_cell_check-25 {a column centre 19.99 um from the taps is accepted} -body {
@@ -216,7 +233,7 @@ test unit_cell_extent-3 {the extent refuses what the check refuses} -body {
 
 test guard_ring_check-1 {defaults are accepted with the vdd net} -body {
     prim::guard_ring_check {}
-} -result {type ntap box {0 0 20 20} width 0.5 net vdd}
+} -result {type ntap box {0 0 20 20} width 0.5 net vdd labels 1}
 
 test guard_ring_check-2 {a ptap ring takes the vss net} -body {
     dict get [prim::guard_ring_check {type ptap}] net

@@ -2,7 +2,7 @@
 
 The bank biases a pair of 110 Ω hot-wire transducers of a ratiometric thermal-conductivity CO2 readout on IHP SG13G2 at 1.2 V. Six equal cascoded PMOS unit sources deliver 0.5 mA to the cold output and 2.5 mA to the hot output. One unit feeds the cold output in each state, and the roles rotate over six states (dynamic element matching), so the averaged hot/cold ratio is exactly 5 whatever the mismatch of the units. The active cascode of a unit doubles as its steering switch, with its gate driven to vss, so no switch sits in series with the output. A 6-bit binary trim DAC of NMOS unit sinks works in the input of the PMOS mirror and scales both outputs together.
 
-The layout is drawn by Magic Tcl generators of matched primitives (unit cell, guard ring, and in later releases the mirror array and the matched pair), each with an xschem symbol and schematic. Later blocks of the readout (the capacitor array, choppers, integrator and comparator) reuse the primitives.
+The layout is drawn by Magic Tcl generators of matched primitives (unit cell, guard ring, mirror array and matched pair), each with an xschem symbol and schematic. The PMOS side of the bank is drawn as the cell `unit_array`, six units of 40 stacks and the reference in a common-centroid array with a ring of dummies and an ntap guard ring. Later blocks of the readout (the capacitor array, choppers, integrator and comparator) reuse the primitives.
 
 ## Getting started
 
@@ -10,8 +10,8 @@ On a fresh machine, from the repository root:
 
 | Command | Result |
 |---|---|
-| `make signoff` | builds every layout, netlist and testbench from source and runs `signoff run signoff/bank.toml`, which writes its tables to spec/ |
-| `make test` | builds everything and runs the tests, whose last line is `N passed, N failed` |
+| `make signoff` | builds every layout, netlist and testbench from source and runs `signoff run signoff/bank.toml`, which leaves its table in build/signoff/bank/spec/ |
+| `make test` | builds everything, runs the layout check and the tests, whose last line is `N passed, N failed` |
 
 Other targets:
 
@@ -22,7 +22,9 @@ Other targets:
 | `make attempts` | the stack sizings that were tried, with their worst margins and compliance |
 | `make tables` | regenerates the committed gm/ID tables in sizing/tables from the characterisation deck |
 | `make cost` | times operating points on the extracted unit cell and scales them to the bank |
-| `make lvs-taps` | the layout-versus-schematic stand-in for the guard rings, which hold no device |
+| `make lvs-taps` | the layout-versus-schematic stand-in for the stand-alone guard rings, which hold no device |
+| `make check-rings` | the layout check (`check/rings.py`): the dummy ring of every mirror array and the closure of every guard ring, in every built GDS |
+| `make offsets` | the offset of each unit of the extracted `unit_array` against the mean of the other five at tt (`OFFSETS_NETLIST` names another netlist) |
 
 ## Tools
 
@@ -32,8 +34,8 @@ The project needs these tools on the path, and `.ci/run` installs what the distr
 |---|---|
 | `signoff` | the project's sign-off: DRC with the kit's KLayout deck, LVS by Magic and netgen, extraction by Magic, and the benches on the extracted netlists. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the list in signoff/pending. |
 | Magic | layout generators and extraction. The kit's Magic technology file loads, so Magic is the extractor. |
-| netgen, KLayout | LVS and DRC under `signoff` |
-| ngspice | characterisation and benches, one thread a run |
+| netgen, KLayout | LVS and DRC under `signoff`; the layout check runs in KLayout Python (`$PYTHON_EXE`, by default /opt/eda/bin/python3) |
+| ngspice | characterisation and benches, one thread a run, KLU on extracted arrays |
 | xschem | symbols, schematics and netlists |
 | tclsh (8.6) | the sizing scripts and the tcltest suite |
 
@@ -43,11 +45,12 @@ The kit is ihp-sg13g2 under `$PDK_ROOT` (default /opt/pdk). The devices are sg13
 
 | Folder | Contents |
 |---|---|
-| lib/ | Magic Tcl generators of the primitives (namespace `prim`) |
+| lib/ | Magic Tcl generators of the primitives (namespace `prim`) and the pattern functions |
 | layout/ | batch scripts that draw each cell |
 | xschem/ | symbols and schematics |
 | sizing/ | characterisation deck, gm/ID tables, sizing and cost scripts |
-| check/ | own layout checks |
+| bench/ | own testbenches and their post scripts |
+| check/ | own layout checks (guard-ring stand-in for LVS, dummy and guard ring check) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | tcltest suite, own inputs in tests/cases |
-| doc/ | sizing, simulation cost and design review (reStructuredText) |
+| tests/ | tcltest suite, own inputs in tests/cases, planted faults in tests/faults |
+| doc/ | sizing, layout, simulation cost and design review (reStructuredText) |
