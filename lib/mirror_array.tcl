@@ -305,12 +305,8 @@ proc prim::mirror_array_plan {parameters} {
     set width [expr {($columns + 2) * $pitch}]
     set height [expr {2 * $finger_height + $rows * $stack_height}]
     return [dict create grid $grid rows $rows columns $columns row_bottoms $row_bottoms \
-        buses $buses band_span [list $band_bottom $band_top] spines $spines narrow $narrow \
+        buses $buses band_span [list $band_bottom $band_top] spines $spines \
         width $width height $height stack_height $stack_height finger_height $finger_height]
-}
-
-proc prim::mirror_array_via {type llx lly urx ury} {
-    prim::paint_rect $type $llx $lly $urx $ury
 }
 
 proc prim::mirror_array_draw {parameters} {
@@ -363,11 +359,11 @@ proc prim::mirror_array_draw {parameters} {
                     set llx [expr {$x + $llx + $via_inset}]
                     set urx [expr {$x + $urx - $via_inset}]
                     if {$net eq $rail} {
-                        prim::mirror_array_via via2 $llx [expr {$bottom + $band_bottom + $via_inset}] \
+                        prim::paint_rect via2 $llx [expr {$bottom + $band_bottom + $via_inset}] \
                             $urx [expr {$bottom + $band_top - $via_inset}]
                     } else {
                         set centre [expr {$bottom + [dict get $buses $net]}]
-                        prim::mirror_array_via via2 $llx [expr {$centre - $via / 2.0}] $urx [expr {$centre + $via / 2.0}]
+                        prim::paint_rect via2 $llx [expr {$centre - $via / 2.0}] $urx [expr {$centre + $via / 2.0}]
                     }
                 }
             }
@@ -423,7 +419,7 @@ proc prim::mirror_array_draw {parameters} {
             prim::paint_rect m2 [expr {$llx - $via_inset}] [expr {$bottom + $band_bottom}] \
                 [expr {$urx + $via_inset}] [expr {$bottom + $band_top}]
             foreach cut {via1 via2} {
-                prim::mirror_array_via $cut $llx [expr {$bottom + $band_bottom + $via_inset}] \
+                prim::paint_rect $cut $llx [expr {$bottom + $band_bottom + $via_inset}] \
                     $urx [expr {$bottom + $band_top - $via_inset}]
             }
         }
@@ -444,12 +440,12 @@ proc prim::mirror_array_draw {parameters} {
             set urx [expr {$x + $stack_pad / 2.0}]
             prim::paint_rect m4 $llx $pad_bottom $urx $pad_top
             prim::paint_rect m5 $llx $pad_bottom $urx $pad_top
-            prim::mirror_array_via via3 [expr {$llx + $via_inset}] [expr {$pad_bottom + $via_inset}] \
+            prim::paint_rect via3 [expr {$llx + $via_inset}] [expr {$pad_bottom + $via_inset}] \
                 [expr {$urx - $via_inset}] [expr {$pad_top - $via_inset}]
-            prim::mirror_array_via via4 [expr {$llx + $via_inset}] [expr {$pad_bottom + $via_inset}] \
+            prim::paint_rect via4 [expr {$llx + $via_inset}] [expr {$pad_bottom + $via_inset}] \
                 [expr {$urx - $via_inset}] [expr {$pad_top - $via_inset}]
             set middle [expr {($pad_bottom + $pad_top) / 2.0}]
-            prim::mirror_array_via v5 [expr {$x - $top_via / 2.0}] [expr {$middle - ($band - 2 * $via_inset) / 2.0}] \
+            prim::paint_rect v5 [expr {$x - $top_via / 2.0}] [expr {$middle - ($band - 2 * $via_inset) / 2.0}] \
                 [expr {$x + $top_via / 2.0}] [expr {$middle + ($band - 2 * $via_inset) / 2.0}]
         }
         prim::paint_rect m6 [expr {-$stack_pad}] [expr {$bottom + $top1_space / 2.0}] \
@@ -457,7 +453,7 @@ proc prim::mirror_array_draw {parameters} {
         for {set column 0} {$column < $columns + 2} {incr column} {
             set x [expr {($column + 0.5) * $pitch}]
             set y [expr {$bottom + $stack_height / 2.0}]
-            prim::mirror_array_via v6 [expr {$x - $top_via2 / 2.0}] [expr {$y - $top_via2 / 2.0}] \
+            prim::paint_rect v6 [expr {$x - $top_via2 / 2.0}] [expr {$y - $top_via2 / 2.0}] \
                 [expr {$x + $top_via2 / 2.0}] [expr {$y + $top_via2 / 2.0}]
         }
     }
@@ -486,7 +482,7 @@ proc prim::mirror_array_draw {parameters} {
                 set upper [expr {max($upper, $centre + $bus / 2.0)}]
                 foreach place $places {
                     lassign $place llx urx
-                    prim::mirror_array_via via3 [expr {$llx + $via_inset}] [expr {$centre - $via / 2.0}] \
+                    prim::paint_rect via3 [expr {$llx + $via_inset}] [expr {$centre - $via / 2.0}] \
                         [expr {$urx - $via_inset}] [expr {$centre + $via / 2.0}]
                 }
             }
@@ -502,7 +498,7 @@ proc prim::mirror_array_draw {parameters} {
             prim::paint_rect m5 $first $lly $last $ury
             foreach place $places {
                 lassign $place llx urx
-                prim::mirror_array_via via4 [expr {$llx + $via_inset}] [expr {$lly + $via_inset}] \
+                prim::paint_rect via4 [expr {$llx + $via_inset}] [expr {$lly + $via_inset}] \
                     [expr {$urx - $via_inset}] [expr {$ury - $via_inset}]
             }
             set middle [expr {($first + $last) / 2.0}]
