@@ -7,6 +7,9 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 CELLS := unit_cell guard_ring guard_ring_ptap matched_pair matched_pair_nmos matched_pair_wide mirror_array unit_array
+
+# cells with a schematic and no layout yet
+SCHEMATICS := bank trim_unit driver inverter
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 # mirror arrays and guard rings that each cell must hold
@@ -21,13 +24,13 @@ RINGS_unit_array := 1 1
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all gds netlists lvs-taps check-rings offsets sizing attempts tables cost finger-width test signoff clean
+.PHONY: all gds netlists benches schematic-benches bench-cost fullscale lvs-taps check-rings offsets sizing attempts tables cost finger-width test signoff clean
 .DELETE_ON_ERROR:
 
-all: gds netlists
+all: gds netlists build/models/transducer.osdi benches
 
 gds: $(GDS)
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(SCHEMATICS:%=build/netlist/%.spice)
 
 build/gds/%.gds: layout/%.tcl lib/*.tcl sizing/sizes.tcl
 	@mkdir -p build/gds build/mag
@@ -41,6 +44,40 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/*.sym
 	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1 || { cat build/netlist/$*.log; exit 1; }
 	@test -s $@
+
+# the bank netlist carries the subcircuits of its cells
+build/netlist/bank.spice: xschem/unit_cell.sch xschem/trim_unit.sch xschem/driver.sch xschem/inverter.sch
+
+build/models/transducer.osdi: models/transducer.va
+	@mkdir -p build/models
+	@rm -f $@
+	openvaf $< -o $@ > build/models/transducer.log 2>&1 || { cat build/models/transducer.log; exit 1; }
+	@test -s $@
+
+# bench decks, generated from the bank netlist and the DEM sequence
+BENCHES := dc fullscale sweep trim
+NODESETS ?= line
+
+benches: $(BENCHES:%=build/bench/%.spice)
+
+build/bench/%.spice: bench/decks.tcl bench/sequence.tcl build/netlist/bank.spice sizing/sizes.tcl sizing/budget.tcl
+	@mkdir -p build/bench
+	tclsh bench/decks.tcl -netlist build/netlist/bank.spice -out build/bench -nodesets $(NODESETS) $*
+
+# every bench before extraction at the corners and samples of its rows; signoff sim exits 1 on a
+# missed row, and bench/rows.tcl lets that pass only for a row that is pending
+schematic-benches: all
+	@mkdir -p build/schematic_benches
+	@status=0; for bench in $(BENCHES); do \
+	    start=$$(date +%s); \
+	    signoff sim signoff/bank.toml $$bench --schematic > build/schematic_benches/$$bench.log 2>&1; code=$$?; \
+	    echo "$$bench: $$(( $$(date +%s) - start )) s, signoff sim exit $$code"; \
+	    grep -E "^(row |Not a sign-off)" build/schematic_benches/$$bench.log; \
+	    if [ $$code -gt 1 ]; then cat build/schematic_benches/$$bench.log; status=1; \
+	    else tclsh bench/rows.tcl build/schematic_benches/$$bench.log > /dev/null || status=1; fi; \
+	done; \
+	tclsh bench/cost.tcl build/signoff/bank.sim.*/spec/*/* || status=1; \
+	exit $$status
 
 TAPS := guard_ring guard_ring_ptap
 
@@ -77,6 +114,9 @@ build/extracted/unit_array.spice: build/gds/unit_array.gds build/netlist/unit_ar
 offsets: $(OFFSETS_NETLIST)
 	tclsh bench/unit_offsets.tcl -work build/offsets $(OFFSETS_NETLIST)
 
+fullscale:
+	tclsh sizing/fullscale.tcl ss_hot
+
 finger-width:
 	@mkdir -p build/finger_width
 	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/finger_width/
@@ -85,6 +125,7 @@ finger-width:
 
 test: all lvs-taps check-rings
 	tclsh tests/all.tcl
+	$(MAKE) schematic-benches
 
 signoff: all
 	signoff run signoff/bank.toml

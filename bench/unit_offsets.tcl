@@ -41,7 +41,8 @@ proc offsets::deck {netlist ports vdd process temp} {
     set cold [budget::transducer_voltage 0.5e-3]
     set hot [budget::transducer_voltage 2.5e-3]
     set table [gmid::load [file join [file dirname $::here] sizing tables tt.tbl]]
-    set point [budget::operating_point $table [budget::load_sizes [file join [file dirname $::here] sizing sizes.tcl]] 1.2 0]
+    set sizes [budget::load_sizes [file join [file dirname $::here] sizing sizes.tcl]]
+    set point [budget::operating_point $table $sizes 1.2 [dict get [budget::plan $sizes] nominal_code]]
 
     set lines {}
     lappend lines "unit offsets of the pmos unit array"

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the bank was reviewed against its specification before design work started. Each finding below has a failing case worked at the worst corner, the fix or the reason for none, and the test or run that covers it. Findings R11 to R15 came from a second review of the plan after the cascode gate was moved to vss. Where a finding is covered by work not yet built, the issue that builds it is named.
+The plan of the bank was reviewed against its specification before design work started. Each finding below has a failing case worked at the worst corner, the fix or the reason for none, and the test or run that covers it. Findings R11 to R15 came from a second review of the plan after the cascode gate was moved to vss, and R16 to R21 from a third review after the trim range was centred on code 32. Where a finding is covered by work not yet built, the issue that builds it is named. Figures before extraction come from ``make schematic-benches`` on 2026-12-19 (see the verification document).
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan of the bank was reviewed against its specification before design work s
      - A 0.16 µm wide DAC unit loses 2.5 % to the 4 nm width spread, so σ(DNL) at the MSB is about 0.25 LSB.
      - high
      - Units 1 µm wide of two 6.5 µm devices in series near gm/ID 12, each its own instance, with the W and L spreads in the sizing.
-     - ``make sizing``: σ 1.37 % a unit and 4σ(DNL) 0.43 LSB at tt; rows dnl_high_mc and dnl_low_mc once the bank is built (issue 4)
+     - ``make sizing``: σ 1.37 % a unit and 4σ(DNL) 0.43 LSB at tt; rows dnl_high_mc and dnl_low_mc before extraction: 0.164 LSB and -0.191 LSB over 40 samples; after extraction in issue 9
    * - R3
      - A cascode bias line at ss_cold leaves no room for an NMOS sink, and the gm/ID 5 sinks under the gate line fall into triode.
      - high
@@ -36,12 +36,12 @@ The plan of the bank was reviewed against its specification before design work s
      - A gm/ID 5 input diode leaves about 0.1 V on the iref pin at ss_cold.
      - high
      - Input diode of 200 trim units near gm/ID 12 and the row iref_headroom.
-     - ``make sizing``: at least 679 mV of headroom; row iref_headroom (issue 4)
+     - ``make sizing``: at least 679 mV of headroom; row iref_headroom before extraction: 679 mV at ss_cold
    * - R6
      - A dc testbench that always simulates six states hides the skipped-state fault.
      - high
      - The testbench and the averaging take their states from one list.
-     - issue 4
+     - ``bench/decks.tcl`` writes one operating point a state of ``bench/sequence.tcl``; tests ``bench-decks`` (five entries give five states) and ``post-dc-fault`` (+0.4 % with the list of five, 4,000 ppm of disagreement when the deck holds six states and the list five); the fault itself in issue 9
    * - R7
      - A mirror array with one cell for every position cannot draw the 2 % wider unit, so the fault fails LVS instead of the ratio row.
      - high
@@ -76,14 +76,74 @@ The plan of the bank was reviewed against its specification before design work s
      - At ss_cold and code 63 M1 keeps about 64 mV against the 100 mV target, and the DAC switch was given a saturation margin it cannot have.
      - medium
      - M1 target 60 mV at code 63; switch drop at most 10 mV.
-     - ``make sizing``: M1 150 mV at ss_cold and code 63, switch drop at most 9 mV. The cascode margin at code 63 does not close (-12 mV at ss_hot after six sizings), and stays in the pending list for the full-scale ratio row.
+     - ``make sizing``: M1 at least 125 mV at code 63 (ss_hot), switch drop at most 9.5 mV. With the centred range (R16) the full-scale requirement is the current change of a unit, -0.0131 % at ss_hot against 0.02 %
    * - R14
      - An iref_headroom limit of 250 mV passes a pin that a cascoded source cannot drive.
      - medium
      - Limit of 450 mV.
-     - ``make sizing`` (679 mV at worst); row iref_headroom (issue 4)
+     - ``make sizing`` (679 mV at worst); row iref_headroom before extraction: 679 mV at ss_cold
    * - R15
      - Inverters that cross at mid-rail leave both cascodes off for most of an edge, and the gate line needs about 8 µs to settle.
      - low
      - Make-before-break drive, checked by the settle testbench.
-     - the settle testbench of a later issue; ``make sizing`` gives edges of 1.3 ns to 3.4 ns
+     - the settle testbench (issue 10); ``make sizing`` gives edges of 1.3 ns to 3.4 ns
+   * - R16
+     - With the cascode gate at vss the active cascode keeps about its threshold less V(out). At the old full-scale hot output of 405.5 mV the margin was -12 mV at ss_hot after six sizings.
+     - high
+     - Offset binary trim code with code 32 nominal (input diode 200 units, main sink 168), so the full-scale hot output is 346.5 mV.
+     - ``make sizing``: node table at codes 0, 32 and 63 closes at every corner, full-scale compliance -0.0131 % at ss_hot (simulated -0.0105 % by ``make fullscale``); row dem_ratio_fullscale before extraction: -0.0144 % at ss_hot
+   * - R17
+     - A DEM state step at ff_cold took 217 Newton iterations and fell back to gmin stepping, so the bench budget priced every step as a sweep step was wrong by a factor of 10.
+     - high
+     - Every state or code is its own operating point from node sets; code 63 moves to a bench of its own.
+     - ``make schematic-benches``: 26 to 32 iterations a point at every corner with node sets on the gate line, the iref pin and both outputs; node sets on the X nodes as well drive tt and ss_cold into gmin stepping (up to 2,541 iterations)
+   * - R18
+     - The budget left out the benches before extraction, which ``make test`` also runs.
+     - high
+     - The runs before extraction are counted at a measured cost.
+     - ``make schematic-benches``: about 1 min 50 s on 8 cores for all four benches (simulation cost document)
+   * - R19
+     - A 'tool:' row for the LVS of a stand-alone guard ring can never stand at a release.
+     - medium
+     - Rings are signed off inside the cells that hold them.
+     - issue 3 (unit array with ntap ring, mirror array with ptap ring), and the bank in issue 8
+   * - R20
+     - The reference cascode leaves saturation at tt and ff_cold, so the mirror errs by +0.20 % and +0.63 % and the PSRR row cannot pass 35 dB.
+     - low
+     - The expected PSRR is stated and a level shift is the first attempt if the row is pursued.
+     - the psrr bench (issue 10); node X of the reference before extraction: 681 mV at tt and 803 mV at ff_cold against 618 mV and 600 mV in the units
+   * - R21
+     - A full-scale target of 0.01 % is missed at ss_hot (-0.0105 %).
+     - low
+     - The full-scale requirement of the node table is the compliance limit of 0.02 %.
+     - ``make sizing`` full-scale line; row dem_ratio_fullscale
+
+Findings of the design work
+---------------------------
+
+Three faults of the plan were found while the bank's benches were built. None needed a change of topology or ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The input diode and main sink drawn as 8 µm fingers against 1 µm DAC units: the narrow-width shift of the threshold cuts the 1 µm unit to about 71 % of its share, so the trim step was 0.355 % of Ic at tt against 0.45 % to 0.55 %.
+     - high
+     - The input diode and main sink are drawn as fingers of the trim unit's own width (200 and 168 fingers of 1/6.5 + 1/6.5).
+     - row trim_lsb before extraction: 0.489 % at ss_hot
+   * - D2
+     - The units-alone points of the dc bench see the gate leakage of the five off cascodes on the output that a unit drives alone (0.39 nA a cascode on out_hot and 0.72 nA on out_cold at tt, 3.4 nA and 4.3 nA at ss_hot), so the per-unit currents missed the states' ratio by 10.8 ppm at tt against the 10 ppm of ratio_agree.
+     - medium
+     - The dc bench adds two points with every unit on one output, which measure the leakage of the off cascodes on the other, and the independent routine counts each unit's leakage in the states where it is off.
+     - row ratio_agree before extraction: 0.054 ppm at ff_cold, 0.15 ppm over 40 samples; test ``post-dc-leak``
+   * - D3
+     - The NMOS mirror carries the gate line's voltage on the sink drains and about 0.33 V on the diode, and the long but narrow devices have enough output conductance to raise Ic by 4 % at tt and 7.6 % at ff_cold.
+     - low
+     - None so far. The error is common to every unit and the DAC, so the ratio and the trim step keep it out, and the ic row keeps 2.4 % of margin at ff_cold.
+     - row ic before extraction: 0.538 mA at ff_cold against 0.55 mA

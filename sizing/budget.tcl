@@ -9,14 +9,14 @@ namespace eval budget {
         alpha 0.0017
         theta 53500.0
         compliance_rise 35.0
-        codes {0 63}
+        codes {0 32 63}
     }
 
-    # node limits in V; m1 has its own limit at full scale, and the iref
-    # headroom comes from the specification row
+    # node limits in V by trim code; at full scale the cascode is judged by the
+    # full-scale compliance in %, which with the iref headroom comes from the specification
     variable limits {
-        m1 {0 0.100 63 0.060}
-        cascode 0.080
+        m1 {0 0.100 32 0.100 63 0.060}
+        cascode {0 0.080 32 0.080}
         sink 0.080
         switch_drop 0.010
     }
@@ -48,17 +48,29 @@ proc budget::plan {sizes} {
 
     set unit_current [expr {$iref / [dict get $sizes input_units]}]
     set sink_current [expr {$unit_current * [dict get $sizes sink_units]}]
+    set full_code [expr {(1 << [dict get $sizes trim_bits]) - 1}]
+    set nominal_code [dict get $sizes trim_nominal]
+    if {$nominal_code < 0 || $nominal_code > $full_code} {
+        error "budget: nominal trim code $nominal_code lies outside 0 to $full_code"
+    }
     set ratio [expr {double([dict get $sizes stacks_per_unit]) / [dict get $sizes stacks_reference]}]
     set mirror_width [expr {[dict get $stack fingers] * [dict get $stack w]}]
     set cascode_width [expr {[dict get $stack cascode_fingers] * [dict get $stack w]}]
     set stacks [expr {[dict get $sizes units] * [dict get $sizes stacks_per_unit] + [dict get $sizes stacks_reference]}]
 
+    # ic is the cold current at code 0, and every code adds one lsb
     return [dict create \
         trim_unit_current $unit_current \
         sink_current $sink_current \
         ratio $ratio \
         ic [expr {$sink_current * $ratio}] \
         lsb [expr {$unit_current * $ratio}] \
+        nominal_code $nominal_code \
+        ic_nominal [expr {($sink_current + $nominal_code * $unit_current) * $ratio}] \
+        ic_full [expr {($sink_current + $full_code * $unit_current) * $ratio}] \
+        reference_full [expr {$sink_current + $full_code * $unit_current}] \
+        input_fingers [budget::fingers $sizes input_units] \
+        sink_fingers [budget::fingers $sizes sink_units] \
         stacks $stacks \
         m1_unit [expr {$mirror_width * [dict get $sizes stacks_per_unit]}] \
         m1_reference [expr {$mirror_width * [dict get $sizes stacks_reference]}] \
@@ -66,7 +78,19 @@ proc budget::plan {sizes} {
         cascode_reference [expr {$cascode_width * [dict get $sizes stacks_reference]}] \
         m1_area_total [expr {$mirror_width * [dict get $stack l] * $stacks}] \
         msb_current [expr {$unit_current * (1 << ([dict get $sizes trim_bits] - 1))}] \
-        full_code [expr {(1 << [dict get $sizes trim_bits]) - 1}]]
+        full_code $full_code]
+}
+
+# wide fingers of the unit length that make up a count of trim units
+proc budget::fingers {sizes key} {
+    set units [dict get $sizes $key]
+    set unit [dict get [dict get $sizes trim_unit] w]
+    set wide [dict get [dict get $sizes wide_finger] w]
+    set fingers [expr {$units * $unit / double($wide)}]
+    if {$fingers < 1 || abs($fingers - round($fingers)) > 1e-9} {
+        error "budget: $units trim units of $unit um do not make whole fingers of $wide um"
+    }
+    return [expr {round($fingers)}]
 }
 
 # steady-state transducer voltage at a current, with its self-heating
@@ -80,13 +104,19 @@ proc budget::transducer_voltage {current} {
     return [expr {$current * $r0 / (1 - $heating)}]
 }
 
-# transducer voltages between which the compliance row is judged
+# transducer voltages between which the compliance row is judged, at the nominal code
 proc budget::compliance_voltages {plan} {
     variable conditions
-    set ic [dict get $plan ic]
+    set ic [dict get $plan ic_nominal]
     set low [expr {[dict get $conditions r0] * $ic}]
     set high [expr {[dict get $conditions r0] * (1 + [dict get $conditions alpha] * [dict get $conditions compliance_rise]) * 5 * $ic}]
     return [list $low $high]
+}
+
+# steady-state cold and hot transducer voltages at full scale
+proc budget::fullscale_voltages {plan} {
+    set ic [dict get $plan ic_full]
+    return [list [budget::transducer_voltage $ic] [budget::transducer_voltage [expr {5 * $ic}]]]
 }
 
 # root of a rising or falling function, called as a command prefix with x appended
@@ -160,8 +190,8 @@ proc budget::operating_point {table sizes vdd code} {
     set l [dict get $stack l]
     set lc [dict get $stack lc]
 
-    set ic_nominal [expr {[dict get $plan ic] + $code * [dict get $plan lsb]}]
-    set hot [budget::transducer_voltage [expr {5 * $ic_nominal}]]
+    set ic_code [expr {[dict get $plan ic] + $code * [dict get $plan lsb]}]
+    set hot [budget::transducer_voltage [expr {5 * $ic_code}]]
 
     set input [budget::diode $table $unit [dict get $plan trim_unit_current]]
     set v_iref [dict get $input vgs]
@@ -215,39 +245,61 @@ proc budget::operating_point {table sizes vdd code} {
         iref_headroom [expr {$vdd - $v_iref}]]
 }
 
-# every node limit of one operating point: name, value, limit, sense and pass
+# every node limit of one operating point: name, value, limit, sense and pass;
+# a sense of magnitude judges the absolute value against a maximum
 proc budget::judge {point} {
     variable limits
-    if {![dict exists $limits iref_headroom]} {
-        error "budget: the iref headroom limit is not set"
+    foreach key {iref_headroom fullscale} {
+        if {![dict exists $limits $key]} {
+            error "budget: the $key limit is not set"
+        }
     }
     set code [dict get $point code]
     if {![dict exists $limits m1 $code]} {
-        error "budget: the node table holds trim codes 0 and 63, not $code"
+        error "budget: the node table holds trim codes [join [dict keys [dict get $limits m1]] {, }], not $code"
     }
-    set m1_limit [dict get $limits m1 $code]
-    set rows {}
-    foreach {name value limit sense} [list \
-        m1 [dict get $point margin_m1] $m1_limit min \
-        cascode [dict get $point margin_cascode] [dict get $limits cascode] min \
+    set rows [list m1 [dict get $point margin_m1] [dict get $limits m1 $code] min]
+    if {[dict exists $limits cascode $code]} {
+        lappend rows cascode [dict get $point margin_cascode] [dict get $limits cascode $code] min
+    } else {
+        if {![dict exists $point fullscale_pct]} {
+            error "budget: code $code is judged by the full-scale compliance, which the point does not hold"
+        }
+        lappend rows fullscale [dict get $point fullscale_pct] [dict get $limits fullscale] magnitude
+    }
+    lappend rows \
         sink [dict get $point margin_sink] [dict get $limits sink] min \
         trim_unit [dict get $point margin_trim] [dict get $limits sink] min \
         switch_drop [dict get $point switch_drop] [dict get $limits switch_drop] max \
-        iref_headroom [dict get $point iref_headroom] [dict get $limits iref_headroom] min] {
-        set pass [expr {$sense eq "min" ? $value >= $limit : $value <= $limit}]
-        lappend rows [list $name $value $limit $sense $pass]
+        iref_headroom [dict get $point iref_headroom] [dict get $limits iref_headroom] min
+    set judged {}
+    foreach {name value limit sense} $rows {
+        set pass [expr {[budget::slack $value $limit $sense] >= 0}]
+        lappend judged [list $name $value $limit $sense $pass]
     }
-    return $rows
+    return $judged
 }
 
-# compliance of one unit between two output voltages, from I Rout = (gm/ID)2 VA2 VA1
-proc budget::compliance {table sizes vdd} {
+# room left to a limit as a share of the limit; negative is a miss
+proc budget::slack {value limit sense} {
+    switch $sense {
+        min {set room [expr {$value - $limit}]}
+        max {set room [expr {$limit - $value}]}
+        magnitude {set room [expr {$limit - abs($value)}]}
+        default {error "budget: unknown sense '$sense'"}
+    }
+    return [expr {$room / abs(double($limit))}]
+}
+
+# compliance of one unit between two output voltages at a trim code, from
+# I Rout = (gm/ID)2 VA2 VA1 averaged over the two ends
+proc budget::unit_compliance {table sizes vdd code low high} {
     set plan [budget::plan $sizes]
-    lassign [budget::compliance_voltages $plan] low high
     set stack [dict get $sizes stack]
-    set point [budget::operating_point $table $sizes $vdd 0]
+    set point [budget::operating_point $table $sizes $vdd $code]
     set vsg [dict get $point m1 vgs]
     set products {}
+    set margins {}
     foreach output [list $low $high] {
         set x [dict get $point x]
         for {set k 0} {$k < 50} {incr k} {
@@ -261,10 +313,26 @@ proc budget::compliance {table sizes vdd} {
             set x $next
         }
         lappend products [expr {[dict get $cascode gm_id] / ([dict get $cascode gds_id] * [dict get $m1 gds_id])}]
+        lappend margins [expr {$x - $output - [gmid::vdsat $cascode]}]
     }
     set product [expr {([lindex $products 0] + [lindex $products 1]) / 2.0}]
-    return [dict create low $low high $high product $product \
+    return [dict create code $code low $low high $high current [dict get $point unit_current] \
+        product $product margin [lindex $margins 1] \
         delta_pct [expr {-100.0 * ($high - $low) / $product}]]
+}
+
+# the compliance row, at the nominal code between its own voltages
+proc budget::compliance {table sizes vdd} {
+    set plan [budget::plan $sizes]
+    lassign [budget::compliance_voltages $plan] low high
+    return [budget::unit_compliance $table $sizes $vdd [dict get $plan nominal_code] $low $high]
+}
+
+# the same estimate at full scale, between the transducer voltages of the full code
+proc budget::fullscale {table sizes vdd} {
+    set plan [budget::plan $sizes]
+    lassign [budget::fullscale_voltages $plan] low high
+    return [budget::unit_compliance $table $sizes $vdd [dict get $plan full_code] $low $high]
 }
 
 # worst row of a list by a value at an index; lowest for min, highest for max

@@ -192,7 +192,7 @@ proc cost::main {netlist} {
     set array_seconds [cost::run $folder array \
         [cost::deck $netlist $sizes [dict get $repeats array] $reference $per_unit $units] [dict get $repeats array]]
     set table [gmid::load [file join $here tables tt.tbl]]
-    set guess [budget::operating_point $table $sizes 1.2 0]
+    set guess [budget::operating_point $table $sizes 1.2 [dict get [budget::plan $sizes] nominal_code]]
     set guided_seconds [cost::run $folder guided \
         [cost::deck $netlist $sizes [dict get $repeats array] $reference $per_unit $units op $guess] [dict get $repeats array]]
     set steps [dict get $repeats steps]

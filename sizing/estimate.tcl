@@ -13,53 +13,83 @@ namespace eval estimate {
     }
 }
 
-# every device of the bank with the operating point that describes it
+# sizes in um as the schematic gives them, without trailing zeros
+proc estimate::number {value} {
+    return [format %g $value]
+}
+
+# one device as drawn: W/L, repeated for devices in series
+proc estimate::drawn {w l series} {
+    set size "[estimate::number $w]/[estimate::number $l]"
+    if {$series == 1} {
+        return $size
+    }
+    return "[join [lrepeat $series $size] { + }] in series"
+}
+
+# every device role of the bank: the operating point key, the role name, the
+# drawing, W and L of one schematic device, and how many such devices there are
 proc estimate::devices {sizes} {
+    set plan [budget::plan $sizes]
     set stack [dict get $sizes stack]
     set unit [dict get $sizes trim_unit]
+    set wide [dict get $sizes wide_finger w]
     set switch [dict get $sizes switch]
-    set driver [dict get $sizes driver]
     set per_unit [dict get $sizes stacks_per_unit]
     set reference [dict get $sizes stacks_reference]
     set units [dict get $sizes units]
-    set w [dict get $stack w]
+    set cascodes [dict get $stack cascodes]
     set bits [dict get $sizes trim_bits]
-    set trim_units [expr {(1 << $bits) - 1}]
-    set pair "[dict get $unit series] x [dict get $unit w]/[dict get $unit l]"
-
-    set m1_fingers [expr {$per_unit * [dict get $stack fingers]}]
-    set cascode_fingers [expr {$per_unit * [dict get $stack cascode_fingers]}]
-    set reference_fingers [expr {$reference * [dict get $stack fingers]}]
-    set reference_cascode [expr {$reference * [dict get $stack cascode_fingers]}]
+    set series [dict get $unit series]
+    set w [dict get $stack w]
+    set l [dict get $stack l]
+    set lc [dict get $stack lc]
+    set fingers [dict get $stack fingers]
+    set cascode_fingers [dict get $stack cascode_fingers]
+    set mirror "$fingers fingers of [estimate::drawn $w $l 1]"
+    set cascode "$cascode_fingers fingers of [estimate::drawn $w $lc 1]"
+    set unit_w [dict get $unit w]
+    set unit_l [dict get $unit l]
 
     set list {}
-    lappend list [dict create key m1 label "unit mirror M1" type pmos \
-        instances "$units x $m1_fingers x $w" w [expr {$m1_fingers * $w}] l [dict get $stack l] \
-        sigma [dict create type pmos w $w l [dict get $stack l] count $m1_fingers]]
-    lappend list [dict create key cascode label "unit cascode" type pmos \
-        instances "$units x 2 x $cascode_fingers x $w" w [expr {$cascode_fingers * $w}] l [dict get $stack lc] sigma {}]
-    lappend list [dict create key m1_reference label "reference M1" type pmos \
-        instances "$reference_fingers x $w" w [expr {$reference_fingers * $w}] l [dict get $stack l] \
-        sigma [dict create type pmos w $w l [dict get $stack l] count $reference_fingers]]
-    lappend list [dict create key cascode_reference label "reference cascode" type pmos \
-        instances "2 x $reference_cascode x $w" w [expr {$reference_cascode * $w}] l [dict get $stack lc] sigma {}]
-    lappend list [dict create key input label "input diode" type nmos \
-        instances "[dict get $sizes input_units] x $pair" w [dict get $unit w] l [dict get $unit l] \
-        sigma [dict create type nmos w [dict get $unit w] l [dict get $unit l] \
-            count [expr {[dict get $unit series] * [dict get $sizes input_units]}]]]
-    lappend list [dict create key sink label "main sink" type nmos \
-        instances "[dict get $sizes sink_units] x $pair" w [dict get $unit w] l [dict get $unit l] \
-        sigma [dict create type nmos w [dict get $unit w] l [dict get $unit l] \
-            count [expr {[dict get $unit series] * [dict get $sizes sink_units]}]]]
-    lappend list [dict create key trim label "trim unit" type nmos \
-        instances "$trim_units x $pair" w [dict get $unit w] l [dict get $unit l] \
-        sigma [dict create type nmos w [dict get $unit w] l [dict get $unit l] count [dict get $unit series]]]
-    lappend list [dict create key switch label "steering switch" type nmos \
-        instances "[expr {2 * $bits}]" w [dict get $switch w] l [dict get $switch l] sigma {}]
-    lappend list [dict create key driver_nmos label "driver pull-down" type nmos \
-        instances "[expr {2 * $units}]" w [dict get $driver nmos w] l [dict get $driver nmos l] sigma {}]
-    lappend list [dict create key driver_pmos label "driver pull-up" type pmos \
-        instances "[expr {2 * $units}]" w [dict get $driver pmos w] l [dict get $driver pmos l] sigma {}]
+    lappend list [dict create key m1 name m1 label "unit mirror M1" type pmos \
+        drawn "$units units of $per_unit stacks, $mirror" w [expr {$fingers * $w}] l $l \
+        count [expr {$units * $per_unit}] \
+        sigma [dict create type pmos w $w l $l count [expr {$per_unit * $fingers}]]]
+    lappend list [dict create key cascode name cascode label "unit cascode" type pmos \
+        drawn "$units units x $cascodes of $per_unit stacks, $cascode" w [expr {$cascode_fingers * $w}] l $lc \
+        count [expr {$units * $cascodes * $per_unit}] sigma {}]
+    lappend list [dict create key m1_reference name m1_reference label "reference M1" type pmos \
+        drawn "$reference stacks, $mirror" w [expr {$fingers * $w}] l $l count $reference \
+        sigma [dict create type pmos w $w l $l count [expr {$reference * $fingers}]]]
+    lappend list [dict create key cascode_reference name cascode_reference label "reference cascode" type pmos \
+        drawn "$cascodes x $reference stacks, $cascode" w [expr {$cascode_fingers * $w}] l $lc \
+        count [expr {$cascodes * $reference}] sigma {}]
+    foreach {key name label fingers_key} {
+        input input_diode "input diode" input_fingers
+        sink main_sink "main sink" sink_fingers
+    } {
+        set count [dict get $plan $fingers_key]
+        lappend list [dict create key $key name $name label $label type [dict get $unit type] \
+            drawn "$count fingers of [estimate::drawn $wide $unit_l $series]" w $wide l $unit_l \
+            count [expr {$count * $series}] \
+            sigma [dict create type [dict get $unit type] w $wide l $unit_l count [expr {$count * $series}]]]
+    }
+    lappend list [dict create key trim name trim_unit label "trim unit" type [dict get $unit type] \
+        drawn "[dict get $plan full_code] instances of [estimate::drawn $unit_w $unit_l $series]" \
+        w $unit_w l $unit_l count [expr {[dict get $plan full_code] * $series}] \
+        sigma [dict create type [dict get $unit type] w $unit_w l $unit_l count $series]]
+    lappend list [dict create key switch name switch label "steering switch" type [dict get $switch type] \
+        drawn "[expr {2 * $bits}] of [estimate::drawn [dict get $switch w] [dict get $switch l] 1]" \
+        w [dict get $switch w] l [dict get $switch l] count [expr {2 * $bits}] sigma {}]
+    foreach {group inverters role} [list driver [expr {2 * $units}] "cascode gate" logic $bits "trim complement"] {
+        foreach {type side} {nmos pull-down pmos pull-up} {
+            set size [dict get $sizes $group $type]
+            lappend list [dict create key ${group}_$type name ${group}_$type label "$group $side" type $type \
+                drawn "$inverters $role inverters, [estimate::drawn [dict get $size w] [dict get $size l] 1]" \
+                w [dict get $size w] l [dict get $size l] count $inverters sigma {}]
+        }
+    }
     return $list
 }
 
@@ -77,9 +107,9 @@ proc estimate::device_point {sizes tables corner point key} {
             return [gmid::at_vgs $table nmos [dict get $switch l] $source [dict get $point switch_drop] \
                 [expr {$vdd - $source}]]
         }
-        driver_nmos - driver_pmos {
-            set type [string range $key 7 end]
-            set l [dict get $sizes driver $type l]
+        driver_nmos - driver_pmos - logic_nmos - logic_pmos {
+            lassign [split $key _] group type
+            set l [dict get $sizes $group $type l]
             return [gmid::at_vgs $table $type $l 0 [expr {$vdd / 2.0}] $vdd]
         }
     }
@@ -104,7 +134,7 @@ proc estimate::driver_edges {sizes table vdd point} {
 
 # near-square placement of count cells of width by height, with a ring of one more cell
 proc estimate::grid {count width height} {
-    set columns [expr {max(1, int(ceil(sqrt($count * $height / double($width)))))}]
+    set columns [expr {max(1, min($count, int(ceil(sqrt($count * $height / double($width))))))}]
     set rows [expr {int(ceil($count / double($columns)))}]
     return [list $columns $rows]
 }
@@ -118,31 +148,49 @@ proc estimate::trim_cell {sizes} {
     return [list $width $height]
 }
 
+# cell of one wide finger of the input diode or main sink, its devices in series
+proc estimate::wide_cell {sizes} {
+    variable pitches
+    set height [lindex [estimate::trim_cell $sizes] 1]
+    return [list [expr {[dict get $sizes wide_finger w] + [dict get $pitches gate_end]}] $height]
+}
+
+# near-square array of cells with a dummy ring one cell deep: columns, rows and dummy cells
+proc estimate::array {count width height} {
+    lassign [estimate::grid $count $width $height] columns rows
+    set dummies [expr {$columns * $rows - $count + 2 * ($columns + $rows) + 4}]
+    return [list $columns $rows $dummies]
+}
+
 proc estimate::device_count {sizes} {
     set stack [dict get $sizes stack]
     set unit [dict get $sizes trim_unit]
+    set plan [budget::plan $sizes]
     set per_stack [expr {[dict get $stack fingers] + [dict get $stack cascodes] * [dict get $stack cascode_fingers]}]
-    set stacks [dict get [budget::plan $sizes] stacks]
+    set stacks [dict get $plan stacks]
     set extent [prim::unit_cell_extent $stack]
     lassign [estimate::grid $stacks [dict get $extent width] [dict get $extent height]] columns rows
     set pmos_spare [expr {($columns * $rows - $stacks) * $per_stack}]
     set pmos_ring [expr {2 * ($columns + $rows) + 4}]
 
-    set trim_units [expr {(1 << [dict get $sizes trim_bits]) - 1}]
-    set nmos_units [expr {[dict get $sizes input_units] + [dict get $sizes sink_units] + $trim_units}]
-    lassign [estimate::trim_cell $sizes] width height
-    lassign [estimate::grid $nmos_units $width $height] columns rows
     set series [dict get $unit series]
-    set nmos_spare [expr {($columns * $rows - $nmos_units) * $series}]
-    set nmos_ring [expr {(2 * ($columns + $rows) + 4) * $series}]
+    set trim_units [dict get $plan full_code]
+    lassign [estimate::trim_cell $sizes] width height
+    set trim_dummies [lindex [estimate::array $trim_units $width $height] 2]
+    set wide_fingers [expr {[dict get $plan input_fingers] + [dict get $plan sink_fingers]}]
+    lassign [estimate::wide_cell $sizes] width height
+    set wide_dummies [lindex [estimate::array $wide_fingers $width $height] 2]
 
     set count [dict create \
         "pmos stacks" [expr {$stacks * $per_stack}] \
         "pmos dummies" [expr {$pmos_spare + $pmos_ring}] \
-        "nmos units" [expr {$nmos_units * $series}] \
-        "nmos dummies" [expr {$nmos_spare + $nmos_ring}] \
+        "trim units" [expr {$trim_units * $series}] \
+        "trim dummies" [expr {$trim_dummies * $series}] \
+        "input and sink fingers" [expr {$wide_fingers * $series}] \
+        "input and sink dummies" [expr {$wide_dummies * $series}] \
         "steering switches" [expr {2 * [dict get $sizes trim_bits]}] \
-        "drivers" [expr {4 * [dict get $sizes units]}]]
+        "drivers" [expr {4 * [dict get $sizes units]}] \
+        "logic" [expr {2 * [dict get $sizes trim_bits]}]]
     set total 0
     dict for {part value} $count {
         incr total $value
@@ -154,7 +202,8 @@ proc estimate::device_count {sizes} {
 proc estimate::area {sizes} {
     variable pitches
     set stack [dict get $sizes stack]
-    set stacks [dict get [budget::plan $sizes] stacks]
+    set plan [budget::plan $sizes]
+    set stacks [dict get $plan stacks]
     set extent [prim::unit_cell_extent $stack]
     set width [dict get $extent width]
     set height [dict get $extent height]
@@ -165,27 +214,37 @@ proc estimate::area {sizes} {
     set ring [dict get $pitches ring]
     set pmos [expr {($columns * $width + 2 * ($finger + $ring)) * ($rows * $height + 2 * ($finger + $ring))}]
 
-    set trim_units [expr {(1 << [dict get $sizes trim_bits]) - 1}]
-    set nmos_units [expr {[dict get $sizes input_units] + [dict get $sizes sink_units] + $trim_units}]
-    lassign [estimate::trim_cell $sizes] cell_width cell_height
-    lassign [estimate::grid $nmos_units $cell_width $cell_height] columns rows
-    set nmos [expr {(($columns + 2) * $cell_width + 2 * $ring) * (($rows + 2) * $cell_height + 2 * $ring)}]
+    # the trim dac and the input diode with the main sink are separate arrays, each with its ring
+    set nmos 0.0
+    foreach count [list [dict get $plan full_code] [expr {[dict get $plan input_fingers] + [dict get $plan sink_fingers]}]] \
+        cell [list [estimate::trim_cell $sizes] [estimate::wide_cell $sizes]] {
+        lassign $cell cell_width cell_height
+        lassign [estimate::grid $count $cell_width $cell_height] columns rows
+        set nmos [expr {$nmos + (($columns + 2) * $cell_width + 2 * $ring) * (($rows + 2) * $cell_height + 2 * $ring)}]
+    }
 
     set switch [dict get $sizes switch]
     set row [dict get $pitches driver_row]
     set switches [expr {2 * [dict get $sizes trim_bits] * ([dict get $switch w] + $row) * ([dict get $switch l] + $row)}]
-    set drivers 0.0
-    foreach type {nmos pmos} {
-        set size [dict get $sizes driver $type]
-        set drivers [expr {$drivers + 2 * [dict get $sizes units] * ([dict get $size w] + $row) * ([dict get $size l] + $row)}]
+    set inverters {}
+    foreach {group count} [list driver [expr {2 * [dict get $sizes units]}] logic [dict get $sizes trim_bits]] {
+        set sum 0.0
+        foreach type {nmos pmos} {
+            set size [dict get $sizes $group $type]
+            set sum [expr {$sum + $count * ([dict get $size w] + $row) * ([dict get $size l] + $row)}]
+        }
+        dict set inverters $group $sum
     }
+    set drivers [dict get $inverters driver]
+    set logic [dict get $inverters logic]
 
     set area [dict create \
         "stack ([format %.2f $width] x [format %.2f $height])" [expr {$width * $height}] \
         "pmos array and ring" $pmos \
-        "nmos array and ring" $nmos \
+        "nmos arrays and rings" $nmos \
         "steering switches" $switches \
-        "drivers" $drivers]
-    dict set area total [expr {$pmos + $nmos + $switches + $drivers}]
+        "drivers" $drivers \
+        "logic" $logic]
+    dict set area total [expr {$pmos + $nmos + $switches + $drivers + $logic}]
     return $area
 }

@@ -43,7 +43,18 @@ proc tcltest::cleanupTests {args} {
     uplevel 1 [list ::tcltest::original_cleanupTests {*}$args]
 }
 
+# -file narrows the run to the files that match its patterns
+set patterns [tcltest::configure -file]
 foreach file [lsort [glob -directory $here *.test]] {
+    set chosen 0
+    foreach pattern $patterns {
+        if {[string match $pattern [file tail $file]]} {
+            set chosen 1
+        }
+    }
+    if {!$chosen} {
+        continue
+    }
     if {[catch {uplevel #0 [list source $file]} message]} {
         puts "[file tail $file]: error: $message"
         incr failed

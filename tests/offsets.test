@@ -126,7 +126,7 @@ test offsets-run-2 {a resistor in one unit's supply against a hand calculation} 
 
     set sizes [budget::load_sizes sizing/sizes.tcl]
     set table [gmid::load sizing/tables/tt.tbl]
-    set point [budget::operating_point $table $sizes 1.2 0]
+    set point [budget::operating_point $table $sizes 1.2 [dict get [budget::plan $sizes] nominal_code]]
     set gm [expr {[dict get $point m1 gm_id] * [dict get $point unit_current]}]
     set expected [expr {-100.0 * $gm * $resistance / (1 + $gm * $resistance)}]
     set deviations [dict get $result deviations]

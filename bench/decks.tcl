@@ -1,0 +1,281 @@
+# usage: tclsh bench/decks.tcl ?-netlist FILE? ?-out FOLDER? ?-sequence FILE? ?-nodesets line|nodes? ?BENCH ...?
+# writes the ngspice decks of the bank's benches; signoff supplies models, corner and the bank itself
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here sequence.tcl]
+source [file join [file dirname $here] sizing budget.tcl]
+
+namespace eval decks {
+    variable benches {dc fullscale sweep trim}
+    variable units 6
+    variable bits 6
+    variable nominal_code 32
+    variable full_code 63
+
+    # compliance row voltages and the sweep of the knee
+    variable compliance {0.0550 0.2914}
+    variable sweep {0 0.6 0.01}
+
+    # rough node sets; every operating point starts from them, and without the one on iref
+    # the ideal reference source drives newton into gmin stepping at every point
+    variable line_drop 0.6
+    variable x_drop 0.6
+    variable iref_guess 0.35
+}
+
+proc decks::fail {message} {
+    puts stderr "decks: $message"
+    exit 1
+}
+
+# ports of the bank subcircuit, in the order of the schematic netlist
+proc decks::ports {path} {
+    if {![file isfile $path] || [file size $path] == 0} {
+        error "netlist '$path' is missing or empty"
+    }
+    set handle [open $path]
+    set text [string map [list "\n+" " "] [read $handle]]
+    close $handle
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+bank\s+(.*)$} $line -> ports]} {
+            set ports [regexp -all -inline {\S+} $ports]
+            set expected {vdd vss iref out_cold out_hot}
+            for {set bit 0} {$bit < $decks::bits} {incr bit} {
+                lappend expected "trim\[$bit\]" "sel\[$bit\]"
+            }
+            foreach port $expected {
+                if {$port ni $ports} {
+                    error "bank in '$path' has no port $port"
+                }
+            }
+            if {[llength $ports] != [llength $expected]} {
+                error "bank in '$path' has ports '$ports', not those of the plan"
+            }
+            return $ports
+        }
+    }
+    error "'$path' holds no bank subcircuit"
+}
+
+# steady-state output voltages of the transducers at a trim code
+proc decks::outputs {code} {
+    set sizes [budget::load_sizes [file join [file dirname $::here] sizing sizes.tcl]]
+    set plan [budget::plan $sizes]
+    set ic [expr {[dict get $plan ic] + $code * [dict get $plan lsb]}]
+    return [list [budget::transducer_voltage $ic] [budget::transducer_voltage [expr {5 * $ic}]]]
+}
+
+# bench circuit around the bank: supply, reference, decoders, loads and holds
+proc decks::circuit {title ports code nodesets} {
+    variable units
+    variable bits
+    variable line_drop
+    variable x_drop
+    variable iref_guess
+    lassign [decks::outputs $code] cold hot
+
+    set lines [list $title]
+    lappend lines "vvdd vdd 0 {vdd}" "vvss vss 0 0" "iiref vdd iref dc 50u"
+    lappend lines "xbank [join $ports] bank"
+
+    # sel[k] high for the unit the state names; a negative state -k puts every unit but k on out_cold,
+    # state 0 puts every unit on out_hot and state 10 every unit on out_cold
+    lappend lines "vstate state_control 0 dc 1"
+    for {set bit 0} {$bit < $units} {incr bit} {
+        set unit [expr {$bit + 1}]
+        lappend lines "bsel$bit sel\[$bit\] 0 v = (abs(v(state_control) - $unit) < 0.5 || (v(state_control) < 0 && abs(v(state_control) + $unit) > 0.5) || v(state_control) > 9) ? v(vdd) : 0"
+    }
+    lappend lines "vcode code_control 0 dc $code"
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set weight [expr {1 << $bit}]
+        lappend lines "btrim$bit trim\[$bit\] 0 v = v(vdd) * (floor(v(code_control) / $weight + 1e-3) - 2 * floor(v(code_control) / [expr {2 * $weight}] + 1e-3))"
+    }
+
+    # each output: current probe, transducer, and a hold source that a small resistance switches in
+    foreach output {cold hot} voltage [list $cold $hot] {
+        lappend lines "vm$output out_$output ${output}_load 0"
+        lappend lines "n$output ${output}_load 0 transducer_model"
+        lappend lines "rhold_$output ${output}_load ${output}_hold 1e12"
+        lappend lines [format "vhold_%s %s_hold 0 dc %.6f" $output $output $voltage]
+    }
+    lappend lines ".model transducer_model transducer r0=110 alpha=0.0017 theta=53500 tau=40u"
+
+    set sets [list "v(xbank.line)={vdd-$line_drop}" "v(iref)=$iref_guess" \
+        [format "v(cold_load)=%.4f" $cold] [format "v(hot_load)=%.4f" $hot]]
+    if {$nodesets eq "nodes"} {
+        for {set unit 1} {$unit <= $units} {incr unit} {
+            lappend sets "v(xbank.x$unit)={vdd-$x_drop}"
+        }
+        lappend sets "v(xbank.xr)={vdd-$x_drop}"
+        for {set bit 0} {$bit < $decks::bits} {incr bit} {
+            lappend sets "v(xbank.d$bit)={vdd-$line_drop}"
+        }
+    }
+    lappend lines ".nodeset [join $sets]"
+    return $lines
+}
+
+# one operating point, with its cumulative cost appended to cost.txt
+proc decks::point {label} {
+    return [list "op" "echo \"point $label\" >> cost.txt" "rusage totiter time >> cost.txt"]
+}
+
+proc decks::node_voltages {} {
+    variable units
+    set lines {}
+    for {set unit 1} {$unit <= $units} {incr unit} {
+        lappend lines "let v_x$unit = v(xbank.x$unit)"
+    }
+    lappend lines "let v_xref = v(xbank.xr)" "let v_line = v(xbank.line)" "let v_iref = v(iref)"
+    lappend lines "let v_sink = v(xbank.line)"
+    for {set bit 0} {$bit < $decks::bits} {incr bit} {
+        lappend lines "if v(xbank.d$bit) < v_sink" "let v_sink = v(xbank.d$bit)" "end"
+    }
+    set names {}
+    for {set unit 1} {$unit <= $units} {incr unit} {
+        lappend names v_x$unit
+    }
+    lappend lines "print [join $names] v_xref v_line v_iref v_sink >> dc.txt"
+    return $lines
+}
+
+# dc and fullscale: the states of the sequence, then each unit alone on out_hot at the held voltages
+proc decks::states {title ports code sequence nodesets} {
+    variable units
+    set lines [decks::circuit $title $ports $code $nodesets]
+    set count [llength $sequence]
+
+    # the held voltages are the means over the states, summed in the constant plot
+    lappend lines ".control" "set numdgt = 12" "let hold_cold = 0" "let hold_hot = 0"
+    set state 0
+    foreach unit $sequence {
+        incr state
+        lappend lines "alter vstate dc = $unit"
+        lappend lines {*}[decks::point "state $state"]
+        if {$state == 1} {
+            lappend lines "let v_vdd = v(vdd)" "let code = $code" "let states = $count"
+            lappend lines "print v_vdd code states >> dc.txt"
+            lappend lines {*}[decks::node_voltages]
+        }
+        lappend lines "let unit_$state = $unit" "let cold_$state = i(vmcold)" "let hot_$state = i(vmhot)"
+        lappend lines "let vcold_$state = v(cold_load)" "let vhot_$state = v(hot_load)"
+        lappend lines "print unit_$state cold_$state hot_$state vcold_$state vhot_$state >> dc.txt"
+        lappend lines "let hold_cold = hold_cold + vcold_$state / $count" "let hold_hot = hold_hot + vhot_$state / $count"
+    }
+    lappend lines "alter vhold_cold dc = hold_cold" "alter vhold_hot dc = hold_hot"
+    lappend lines "alter rhold_cold = 1e-6" "alter rhold_hot = 1e-6"
+    for {set unit 1} {$unit <= $units} {incr unit} {
+        lappend lines "alter vstate dc = -$unit"
+        lappend lines {*}[decks::point "alone $unit"]
+        if {$unit == 1} {
+            lappend lines "let v_hold_cold = v(cold_load)" "let v_hold_hot = v(hot_load)"
+            lappend lines "print v_hold_cold v_hold_hot >> dc.txt"
+        }
+        lappend lines "let alone_$unit = i(vmhot)" "let others_$unit = i(vmcold)"
+        lappend lines "print alone_$unit others_$unit >> dc.txt"
+    }
+
+    # every unit on one output, so the other output carries only the leakage of the off cascodes
+    foreach name {allhot allcold} state {0 10} {
+        lappend lines "alter vstate dc = $state"
+        lappend lines {*}[decks::point $name]
+        lappend lines "let ${name}_hot = i(vmhot)" "let ${name}_cold = i(vmcold)"
+        lappend lines "print ${name}_hot ${name}_cold >> dc.txt"
+    }
+    lappend lines ".endc" ".end"
+    return $lines
+}
+
+# sweep: each unit alone on out_cold, held at the compliance voltages, then a coarse sweep for the knee
+proc decks::sweep {title ports nodesets} {
+    variable units
+    variable compliance
+    variable sweep
+    variable nominal_code
+    set lines [decks::circuit $title $ports $nominal_code $nodesets]
+    lappend lines ".control" "set numdgt = 12" "set wr_singlescale" "set wr_vecnames"
+    lappend lines "alter rhold_cold = 1e-6"
+    lassign $compliance low high
+    for {set unit 1} {$unit <= $units} {incr unit} {
+        lappend lines "alter vstate dc = $unit"
+        foreach name {low high} voltage [list $low $high] {
+            lappend lines "alter vhold_cold dc = $voltage"
+            lappend lines {*}[decks::point "$name $unit"]
+            lappend lines "let ${name}_$unit = i(vmcold)" "print ${name}_$unit >> sweep.txt"
+        }
+        lappend lines "dc vhold_cold [join $sweep]"
+        lappend lines "echo \"sweep $unit\" >> cost.txt" "rusage totiter time >> cost.txt"
+        lappend lines "wrdata sweep_$unit.txt i(vmcold)"
+    }
+    lappend lines ".endc" ".end"
+    return $lines
+}
+
+# trim: every code at state 1 with transducer loads
+proc decks::trim {title ports nodesets} {
+    variable bits
+    variable nominal_code
+    set lines [decks::circuit $title $ports $nominal_code $nodesets]
+    lappend lines ".control" "set numdgt = 12"
+    for {set code 0} {$code < (1 << $bits)} {incr code} {
+        lappend lines "alter vcode dc = $code"
+        lappend lines {*}[decks::point "code $code"]
+        lappend lines "let cold_$code = i(vmcold)" "let hot_$code = i(vmhot)"
+        lappend lines "print cold_$code hot_$code >> trim.txt"
+    }
+    lappend lines ".endc" ".end"
+    return $lines
+}
+
+proc decks::write {path lines} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+proc decks::main {argv} {
+    variable benches
+    variable nominal_code
+    variable full_code
+    set options [dict create -netlist build/netlist/bank.spice -out build/bench \
+        -sequence [file join $::here sequence.tcl] -nodesets line]
+    set chosen {}
+    for {set k 0} {$k < [llength $argv]} {incr k} {
+        set option [lindex $argv $k]
+        if {[dict exists $options $option] && $k + 1 < [llength $argv]} {
+            dict set options $option [lindex $argv [incr k]]
+        } elseif {$option in $benches} {
+            lappend chosen $option
+        } else {
+            error "unknown option or bench '$option'"
+        }
+    }
+    if {![llength $chosen]} {
+        set chosen $benches
+    }
+    if {[dict get $options -nodesets] ni {line nodes}} {
+        error "node sets are 'line' or 'nodes', not '[dict get $options -nodesets]'"
+    }
+    set ports [decks::ports [dict get $options -netlist]]
+    set sequence [sequence::load [dict get $options -sequence]]
+    set nodesets [dict get $options -nodesets]
+    set generated "* generated by bench/decks.tcl from the bank netlist and the DEM sequence; do not edit"
+
+    foreach bench $chosen {
+        set title "bank $bench bench"
+        switch $bench {
+            dc {set lines [decks::states $title $ports $nominal_code $sequence $nodesets]}
+            fullscale {set lines [decks::states $title $ports $full_code $sequence $nodesets]}
+            sweep {set lines [decks::sweep $title $ports $nodesets]}
+            trim {set lines [decks::trim $title $ports $nodesets]}
+        }
+        decks::write [file join [dict get $options -out] $bench.spice] [linsert $lines 1 $generated]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {decks::main $argv} message]} {
+        decks::fail $message
+    }
+}

@@ -1,0 +1,3 @@
+namespace eval sequence {
+    variable states {3 1 4 6 2}
+}

@@ -1,0 +1,3 @@
+namespace eval sequence {
+    variable units {1 2 3 4 5 6}
+}

@@ -2,7 +2,7 @@
 
 The bank biases a pair of 110 Ω hot-wire transducers of a ratiometric thermal-conductivity CO2 readout on IHP SG13G2 at 1.2 V. Six equal cascoded PMOS unit sources deliver 0.5 mA to the cold output and 2.5 mA to the hot output. One unit feeds the cold output in each state, and the roles rotate over six states (dynamic element matching), so the averaged hot/cold ratio is exactly 5 whatever the mismatch of the units. The active cascode of a unit doubles as its steering switch, with its gate driven to vss, so no switch sits in series with the output. A 6-bit binary trim DAC of NMOS unit sinks works in the input of the PMOS mirror and scales both outputs together.
 
-The layout is drawn by Magic Tcl generators of matched primitives (unit cell, guard ring, mirror array and matched pair), each with an xschem symbol and schematic. The PMOS side of the bank is drawn as the cell `unit_array`, six units of 40 stacks and the reference in a common-centroid array with a ring of dummies and an ntap guard ring. Later blocks of the readout (the capacitor array, choppers, integrator and comparator) reuse the primitives.
+The bank's schematic (`xschem/bank.sch`) holds the NMOS input mirror and trim DAC with its steering pairs, the cascoded PMOS reference, the six units and the inverters that drive their cascode gates. The layout is drawn by Magic Tcl generators of matched primitives (unit cell, guard ring, mirror array and matched pair), each with an xschem symbol and schematic. The PMOS side of the bank is drawn as the cell `unit_array`, six units of 40 stacks and the reference in a common-centroid array with a ring of dummies and an ntap guard ring. Later blocks of the readout (the capacitor array, choppers, integrator and comparator) reuse the primitives.
 
 ## Getting started
 
@@ -11,14 +11,16 @@ On a fresh machine, from the repository root:
 | Command | Result |
 |---|---|
 | `make signoff` | builds every layout, netlist and testbench from source and runs `signoff run signoff/bank.toml`, which leaves its table in build/signoff/bank/spec/ |
-| `make test` | builds everything, runs the layout check and the tests, whose last line is `N passed, N failed` |
+| `make test` | builds everything, runs the layout check and the tests (`N passed, N failed`), then the benches on the bank's schematic (`make schematic-benches`) |
 
 Other targets:
 
 | Command | Result |
 |---|---|
-| `make` | every GDS (Magic) and schematic netlist (xschem) under build/ |
-| `make sizing` | the sizing report: every device with its gm/ID, Vdsat and predicted σ, the node budget at every corner for trim codes 0 and 63, the gate current, the predicted compliance, the device count and an area estimate |
+| `make` | every GDS (Magic), schematic netlist (xschem), bench deck and the transducer model (OpenVAF) under build/ |
+| `make schematic-benches` | the dc, fullscale, sweep and trim benches on the bank's schematic with `signoff sim --schematic` at every corner and sample of their rows; fails on a missed row that is not pending, and prints the Newton iterations and seconds of every operating point |
+| `make sizing` | the sizing report: every device with its gm/ID, Vdsat and predicted σ, the node budget at every corner for trim codes 0, 32 and 63 with the full-scale compliance, the gate current, the predicted compliance, the device count and an area estimate |
+| `make fullscale` | the full-scale compliance of one unit simulated at ss_hot beside the sizing estimate |
 | `make attempts` | the stack sizings that were tried, with their worst margins and compliance |
 | `make tables` | regenerates the committed gm/ID tables in sizing/tables from the characterisation deck |
 | `make cost` | times operating points on the extracted unit cell and scales them to the bank |
@@ -36,6 +38,7 @@ The project needs these tools on the path, and `.ci/run` installs what the distr
 | Magic | layout generators and extraction. The kit's Magic technology file loads, so Magic is the extractor. |
 | netgen, KLayout | LVS and DRC under `signoff`; the layout check runs in KLayout Python (`$PYTHON_EXE`, by default /opt/eda/bin/python3) |
 | ngspice | characterisation and benches, one thread a run, KLU on extracted arrays |
+| OpenVAF | compiles the transducer model `models/transducer.va` for ngspice |
 | xschem | symbols, schematics and netlists |
 | tclsh (8.6) | the sizing scripts and the tcltest suite |
 
@@ -48,9 +51,10 @@ The kit is ihp-sg13g2 under `$PDK_ROOT` (default /opt/pdk). The devices are sg13
 | lib/ | Magic Tcl generators of the primitives (namespace `prim`) and the pattern functions |
 | layout/ | batch scripts that draw each cell |
 | xschem/ | symbols and schematics |
+| models/ | the transducer model in Verilog-A, used only by the benches |
 | sizing/ | characterisation deck, gm/ID tables, sizing and cost scripts |
-| bench/ | own testbenches and their post scripts |
+| bench/ | the DEM sequence, the bench deck generator, the post scripts, the independent ratio routine and own testbenches |
 | check/ | own layout checks (guard-ring stand-in for LVS, dummy and guard ring check) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltest suite, own inputs in tests/cases, planted faults in tests/faults |
-| doc/ | sizing, layout, simulation cost and design review (reStructuredText) |
+| doc/ | sizing, layout, verification, simulation cost and design review (reStructuredText) |
