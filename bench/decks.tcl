@@ -17,7 +17,7 @@ namespace eval decks {
     variable sweep {0 0.6 0.01}
 
     # rough node sets; every operating point starts from them, and without the one on iref
-    # the ideal reference source drives newton into gmin stepping at every point
+    # the ideal reference source drives newton into gmin stepping at most corners
     variable line_drop 0.6
     variable x_drop 0.6
     variable iref_guess 0.35

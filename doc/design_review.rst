@@ -138,7 +138,7 @@ Three faults of the plan were found while the bank's benches were built. None ne
      - The input diode and main sink are drawn as fingers of the trim unit's own width (200 and 168 fingers of 1/6.5 + 1/6.5).
      - row trim_lsb before extraction: 0.489 % at ss_hot
    * - D2
-     - The units-alone points of the dc bench see the gate leakage of the five off cascodes on the output that a unit drives alone (0.39 nA a cascode on out_hot and 0.72 nA on out_cold at tt, 3.4 nA and 4.3 nA at ss_hot), so the per-unit currents missed the states' ratio by 10.8 ppm at tt against the 10 ppm of ratio_agree.
+     - The units-alone points of the dc bench see the leakage of the five off cascodes on the output that a unit drives alone (0.42 nA a cascode on out_hot and 0.71 nA on out_cold at tt, 3.3 nA and 4.3 nA at ss_hot), so the per-unit currents miss the states' ratio by 10.4 ppm at tt and 72.5 ppm at ss_hot against the 10 ppm of ratio_agree.
      - medium
      - The dc bench adds two points with every unit on one output, which measure the leakage of the off cascodes on the other, and the independent routine counts each unit's leakage in the states where it is off.
      - row ratio_agree before extraction: 0.054 ppm at ff_cold, 0.15 ppm over 40 samples; test ``post-dc-leak``

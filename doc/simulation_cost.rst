@@ -61,47 +61,38 @@ A point on the extracted PMOS side alone therefore costs 4 to 5 times the 1.03 s
 CI budget
 ---------
 
-Each run is one start and then sweep steps. Every bench runs before and after extraction.
+The benches solve one operating point a DEM state or trim code from node sets (see the verification document), so their cost is the number of points times the seconds a point. On the schematic a point takes 26 to 32 Newton iterations and 0.08 s to 0.11 s at every corner, and the four benches before extraction took 1 min 48 s on 8 cores and 11 min 47 s of processor time (``make schematic-benches``, 2026-12-19). About 6 minutes on 2 cores.
+
+After extraction the seconds a point follow from the unit array, 3.7 s to 4.6 s for its 1,720 devices with KLU and node sets. The bank adds the NMOS mirror and DAC, which the sizing estimate puts at 1,368 devices with their dummies, so the bank holds about 3,050 devices. Scaled by the device count, a point of the extracted bank takes about 7 s, and a sweep step about a tenth of that, as on the schematic (0.53 s to 0.62 s for 61 steps against 0.08 s to 0.11 s a point).
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Bench after extraction
      - Runs
      - Points a run
-     - Cold start (s)
-     - Start from node sets (s)
+     - Estimate (core-seconds)
    * - dc
      - 124
-     - 24
-     - 3,030
-     - 2,355
+     - 14
+     - 12,150
+   * - fullscale
+     - 4
+     - 14
+     - 390
    * - trim
      - 44
      - 64
-     - 2,371
-     - 2,132
+     - 19,710
    * - sweep
      - 4
-     - 366
-     - 1,105
-     - 1,083
-   * - psrr
-     - 4
-     - 1
-     - 30
-     - 8
-   * - total, core-seconds
+     - 12 points and 366 sweep steps
+     - 1,360
+   * - total
      -
      -
-     - 6,536
-     - 5,578
-   * - on 2 cores
-     -
-     -
-     - 54.5 min
-     - 46.5 min
+     - 33,610
 
-The settle transients, the faults and signoff's own DRC, LVS and extraction come on top, so the budget of 60 minutes on 2 cores does not close at the counts of the plan. The measurement answers review finding R9: the seconds an operating point are about four times lower than the plan's probe of 1,080 devices (1.6 s) once a run starts from node sets, but the finger width of 10 µm that the model range demands (see the sizing document) triples the device count that the plan assumed. The benches must therefore carry node sets from the sizing operating point and step through the states of a run as a continuation, and the point counts are settled with the bank's benches. Sizes with fewer fingers lose compliance and M1 margin (attempts 3 and 4 of the sizing document).
+The estimate is about 9.3 core-hours for the extracted benches alone, 70 minutes on 8 cores and 4.7 hours on 2, to which the benches before extraction (12 core-minutes), signoff's DRC, LVS and extraction (about 5 minutes, most of it the extraction of the unit array and the bank), the tcltest suite (2 minutes) and the three simulated faults (issue 9) are added. The whole CI would take about 1 hour 20 minutes on 8 cores and about 5 hours on 2, against 60 minutes. The budget does not close on either machine.
 
-The table above is the estimate of ``make cost``. With the measured 4 s an operating point of the extracted unit array, the state and code points of the benches after extraction (1,488 of dc, 48 of fullscale and 2,816 of trim) take about 17,400 core-seconds for the PMOS side alone, 2.4 hours on 2 cores and 36 minutes on 8, before the NMOS array, which the trim bench needs, is added. The budget fails by a factor of 3 or more on 2 cores. The lever is the extracted netlist of the array: its dummies (256 of the 1,720 devices, every terminal on the supply net) and the resistors that the routing adds. The CI time of the whole design is settled when the bank is drawn.
+The lever is the seconds a point of the extracted netlist, that is the simulated device count and the resistors of the routing, and not the samples, corners or rows. About 760 of the 3,050 devices are dummies with every terminal on a rail (256 drawn in the unit array and about 506 estimated for the NMOS arrays), and a layout with fewer dummy fingers would shed some of them. The trim bench holds 60 % of the cost, and its 40 samples at tt are bound by the dnl_high_mc, dnl_low_mc and monotonic_mc rows. These figures are estimates until the bank is extracted (issue 8), which measures the seconds a point at every corner.

@@ -6,7 +6,7 @@ The sizes of the bank are kept in ``sizing/sizes.tcl``. The layout generators an
 Devices
 -------
 
-Each unit is 40 identical stacks of the ``unit_cell`` primitive, and the reference is 4 more, so the mirror ratio is 1:10 with identical geometry. A stack is one diffusion column of 10 µm fingers that holds the mirror device M1 in two end fingers and both steering cascodes in two fingers each. The input diode and the main sink set only the unit ratio, so they are drawn as fingers 8 µm wide of the trim unit length. Every trim unit is its own instance.
+Each unit is 40 identical stacks of the ``unit_cell`` primitive, and the reference is 4 more, so the mirror ratio is 1:10 with identical geometry. A stack is one diffusion column of 10 µm fingers that holds the mirror device M1 in two end fingers and both steering cascodes in two fingers each. The input diode and the main sink set only the unit ratio, but they are drawn as fingers of the trim unit's own width and length (1/6.5 + 1/6.5 in series). With fingers 8 µm wide the narrow-width shift of the threshold left a 1 µm trim unit about 71 % of its share, and the trim bench read an LSB of 0.355 % of Ic at tt against the 0.45 % to 0.55 % of the trim_lsb row (``signoff sim`` of the trim bench on the schematic, 2026-12-19). Every trim unit is its own instance.
 
 W and L are those of one schematic device, and the count is the number of such devices in the bank. gm/ID and Vdsat are given at tt and trim code 32.
 
@@ -49,19 +49,19 @@ W and L are those of one schematic device, and the count is the number of such d
      -
      -
    * - input diode
-     - 25 fingers of 8/6.5 + 8/6.5 in series
-     - 8/6.5
-     - 50
+     - 200 fingers of 1/6.5 + 1/6.5 in series
+     - 1/6.5
+     - 400
      - 12.4
      - 185
-     - 0.096 %
+     - 0.098 %
    * - main sink
-     - 21 fingers of 8/6.5 + 8/6.5 in series
-     - 8/6.5
-     - 42
+     - 168 fingers of 1/6.5 + 1/6.5 in series
+     - 1/6.5
+     - 336
      - 12.3
      - 186
-     - 0.104 %
+     - 0.105 %
    * - trim unit
      - 63 instances of 1/6.5 + 1/6.5 in series, in bits of 1 to 32
      - 1/6.5
@@ -93,7 +93,7 @@ W and L are those of one schematic device, and the count is the number of such d
 
 Vdsat is the larger of the model's saturation voltage and 2 ID/gm. σ is the spread of the device current from the kit's Pelgrom terms (2.2 mV·µm and 0.33 %·µm for the pmos, 3.9 mV·µm and 0.5 %·µm for the nmos) and its per-instance spreads of 4 nm in W and 2 nm in L, which are read from ``sg13g2_moslv_mismatch.lib`` at run time. A unit against the mean of the other five then has σ = 0.034 % against the 0.2 % of the unit_mismatch rows. The reference cascodes run in triode at tt and ff_cold, where their drain is the gate line, so their Vdsat is left out of the table.
 
-The gm/ID tables hold the trim unit as a 1 µm pair only. The input diode and the main sink are therefore evaluated at the current density of the trim unit with the 1 µm table, and a width effect between the 8 µm fingers and the 1 µm units is not in these figures.
+The gm/ID tables hold the trim unit as a 1 µm pair, which is also the finger of the input diode and the main sink. The tables do not hold the output conductance that the sinks show between the diode's drain voltage (about 0.33 V) and the gate line, and the benches find Ic 0.7 % to 7.6 % above the 0.500 mA printed here (see the verification document).
 
 With the option ``-devices`` the script prints only one line per device role, ``device NAME TYPE W L COUNT`` with W and L in µm as in the table, for the schematic tests to read.
 
@@ -126,7 +126,7 @@ The kit states the model range of the lv devices as W from 0.15 µm to 10 µm. `
      - 727
      - 807
 
-A 50 µm finger therefore moves node X by more than 100 mV against a 10 µm one. With an earlier stack of 50 µm fingers (M1 1000/4 and cascodes 1000/1 a unit), the direct simulation of the test ``sizing-second-simulation`` put node X at 740 mV and the gate line at 495 mV, where the tables of 10 µm fingers gave 552 mV and 639 mV. The fingers are 10 µm wide, inside the model range, so the bank holds about 2,100 devices by the estimate below (see the simulation cost document).
+A 50 µm finger therefore moves node X by more than 100 mV against a 10 µm one. With an earlier stack of 50 µm fingers (M1 1000/4 and cascodes 1000/1 a unit), the direct simulation of the test ``sizing-second-simulation`` put node X at 740 mV and the gate line at 495 mV, where the tables of 10 µm fingers gave 552 mV and 639 mV. The fingers are 10 µm wide, inside the model range, so the bank holds about 3,050 devices by the estimate below (see the simulation cost document).
 
 Node budget
 -----------
@@ -493,18 +493,18 @@ Size of the bank
      - 91,806
    * - trim units (63) with dummies
      - 126 + 144
-     - 15,750 for both nmos arrays
-   * - input diode and main sink (46 fingers) with dummies
-     - 92 + 84
+     - 17,621 for both nmos arrays
+   * - input diode and main sink (368 fingers) with dummies
+     - 736 + 362
      -
    * - switches, drivers and trim logic
      - 48
      - 1,335
    * - total
-     - 2,124
-     - 108,891
+     - 3,046
+     - 110,761
 
-The area estimate uses the drawn stack (14.00 µm x 22.88 µm) and rule pitches for the nmos cells, without the wiring between blocks, so the stretch row of 30,000 µm² will not be met. The trim units and the wide fingers of the input diode and main sink are counted as two arrays, each near-square with a ring of dummy cells one cell deep. The 10 µm fingers cost area in the two gate tracks on each side of every pmos column.
+The area estimate uses the drawn stack (14.00 µm x 22.88 µm) and rule pitches for the nmos cells, without the wiring between blocks, so the stretch row of 30,000 µm² will not be met. The trim units and the fingers of the input diode and main sink are counted as two arrays, each near-square with a ring of dummy cells one cell deep. The 10 µm fingers cost area in the two gate tracks on each side of every pmos column.
 
 Tables
 ------

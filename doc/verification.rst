@@ -1,0 +1,247 @@
+Verification
+============
+
+The bank is judged by the rows of its specification at four corners (tt, ss_hot, ff_cold and ss_cold) and, where a row asks for it, on 40 fixed-seed mismatch samples. ``signoff`` runs the benches below on the extracted bank. Until the bank's layout exists, the same benches run on the schematic netlist (``signoff sim --schematic``), which holds each figure to the same row. ``make schematic-benches`` runs all four at every corner and sample of their rows, and ``make test`` runs it after the tcltest suite. It fails when a row is missed on the schematic and the pending list does not name that row's schematic item.
+
+Testbench
+---------
+
+Each bench is an ngspice deck written by ``bench/decks.tcl`` into ``build/bench`` from the bank's netlist and the DEM sequence of ``bench/sequence.tcl`` (``{1 2 3 4 5 6}``). The deck places the bank between an ideal supply, an ideal 50 µA source into ``iref`` and two transducer models (``models/transducer.va``, compiled by OpenVAF: 110 Ω, 0.0017/K, 53,500 K/W, 40 µs). Ideal elements appear only in the deck.
+
+Two control voltages select the state and the trim code. Behavioural sources in the deck decode them into ``sel[5:0]`` and ``trim[5:0]`` at the supply level, and ``alter`` sets them before each operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State control
+     - Selected
+   * - k (1 to 6)
+     - ``sel[k-1]`` high, unit k on out_cold
+   * - -k
+     - every ``sel`` but ``sel[k-1]`` high, unit k alone on out_hot
+   * - 0
+     - no ``sel`` high, every unit on out_hot
+   * - 10
+     - every ``sel`` high, every unit on out_cold
+
+A zero-volt source measures each output current at the pin. Behind it the transducer model and a hold source sit in parallel, the hold source through a resistor of 1 TΩ that ``alter`` lowers to 1 µΩ when an output must be held at a fixed voltage.
+
+Every state or code is an operating point of its own, solved from node sets on the gate line, the ``iref`` pin and both outputs. Continuation from the point before is not used, because a state step stalls on the gate current of the off cascodes (review findings R17 and R18). The node set on ``iref`` is needed as well. Without it a dc state took 45 Newton iterations at tt, 176 at ff_cold, 201 at ss_hot and 303 at ss_cold, against 26 to 32 with it (``signoff sim`` of the dc bench without that node set on 2026-12-19).
+
+ngspice prints every current and voltage with 12 digits into the run folder (``dc.txt``, ``sweep.txt`` and ``sweep_K.txt``, ``trim.txt``), and the post scripts in ``bench/`` compute the figures. A post script that finds a missing, empty or garbled file, a missing entry or a current of the wrong sign prints no figure and exits 1.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Operating points
+     - Figures
+   * - dc
+     - the six states of the sequence at code 32 with transducer loads, then each unit alone on out_hot with both outputs held at the mean voltages of the states, then every unit on out_hot and every unit on out_cold
+     - ic_ma, ih_ma, dev1_pct to dev6_pct, ratio_err_pct, ratio_agree_ppm, iref_headroom_mv, the leakage of one off cascode into each output (leak_hot_na, leak_cold_na), node X of each unit and of the reference, the gate line and the smallest sink Vds
+   * - fullscale
+     - the same at code 63
+     - the same, judged by ratio_err_pct
+   * - sweep
+     - each unit alone on out_cold, held at 55.0 mV and 291.4 mV with out_hot on its transducer, then a DC sweep of out_cold from 0 to 0.6 V in 10 mV steps
+     - delta_pct and knee_mv once a unit
+   * - trim
+     - state 1 at the 64 codes with transducer loads
+     - dnl_max_lsb, dnl_min_lsb, step_min_lsb, lsb_pct (endpoint LSB against Ic at code 32), inl_max_lsb
+
+The averaged ratio of the dc bench is the sum of the hot currents over the states divided by the sum of the cold currents. ``bench/ratio.tcl`` recomputes it apart from the states, from per-unit currents and the sequence list, and ratio_agree_ppm is the difference. The per-unit current at the hot voltage is unit k's current alone on out_hot. The per-unit current at the cold voltage follows from the six points with five units on out_cold, because their sum holds every unit five times. Each off cascode leaks into its output (its gate sits at vdd and its drain junction faces the n-well at vdd, and the two paths were not separated), so the five off cascodes on the output that a unit drives alone add to that unit's current (0.42 nA a cascode into out_hot and 0.71 nA into out_cold at tt, 3.3 nA and 4.3 nA at ss_hot). The points with every unit on one output measure that leakage on the other output. The routine takes it out of the per-unit currents and adds each unit's leakage back in the states where that unit is off. Without this the two ratios would differ by 10.4 ppm at tt, 72.5 ppm at ss_hot, 23.6 ppm at ff_cold and 1.2 ppm at ss_cold against the 10 ppm of the row (the raw currents of the same run, recomputed without the leakage terms).
+
+dev{k}_pct compares unit k's current at the cold voltage with the mean of the other five, and the knee is the output voltage above 55.0 mV at which a unit's current has fallen 0.1 % below its value at 55.0 mV.
+
+Results before extraction
+-------------------------
+
+The figures below come from ``make schematic-benches`` on 2026-12-19 (schematic netlist, reltol 1e-6 and vntol 1e-9). Every row is met. The worst value is the one nearest its limit over the corners, or over the samples where the row asks for them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst before extraction
+     - Where
+   * - ic
+     - 0.45 to 0.55 mA
+     - 0.5381 mA
+     - ff_cold (0.5033 mA at ss_cold)
+   * - iref_headroom
+     - at least 450 mV
+     - 679.0 mV
+     - ss_cold
+   * - unit_mismatch_1 to 6
+     - σ at most 0.2 %
+     - 0.0907 % (unit 3)
+     - ff_cold, 40 samples
+   * - unit_offset_1 to 6
+     - within ±0.1 %
+     - 0.00004 %
+     - ff_cold
+   * - dem_ratio
+     - within ±0.06 %
+     - -0.0107 %
+     - ss_hot
+   * - dem_ratio_mc
+     - within ±0.06 %
+     - -0.0113 %
+     - ss_hot, sample 31
+   * - dem_ratio_fullscale
+     - within ±0.06 %
+     - -0.0144 %
+     - ss_hot
+   * - ratio_agree
+     - at most 10 ppm
+     - 0.054 ppm
+     - ff_cold
+   * - ratio_agree_mc
+     - at most 10 ppm
+     - 0.15 ppm
+     - tt, sample 24
+   * - compliance
+     - within ±0.02 %
+     - -0.0073 %
+     - ss_hot
+   * - dnl_high, dnl_low
+     - within ±0.5 LSB
+     - 0.0058 LSB, -0.0256 LSB
+     - ss_hot
+   * - monotonic
+     - at least 0
+     - 0.974 LSB
+     - ss_hot
+   * - dnl_high_mc, dnl_low_mc
+     - within ±0.5 LSB
+     - 0.164 LSB, -0.191 LSB
+     - tt, samples 14 and 9
+   * - monotonic_mc
+     - at least 0
+     - 0.809 LSB
+     - tt, sample 9
+   * - trim_lsb
+     - 0.45 % to 0.55 %
+     - 0.4888 %
+     - ss_hot
+
+The operating point at each corner, from the dc and fullscale benches of the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ic, code 32 (mA)
+     - Ic, code 63 (mA)
+     - Node X (mV)
+     - Reference X (mV)
+     - Gate line (mV)
+     - Smallest sink Vds (mV)
+     - Ratio error, code 63
+   * - tt
+     - 0.5212
+     - 0.6002
+     - 616 to 618
+     - 681
+     - 606
+     - 598
+     - -0.0077 %
+   * - ss_hot
+     - 0.5069
+     - 0.5836
+     - 625 to 626
+     - 632
+     - 450
+     - 442
+     - -0.0144 %
+   * - ff_cold
+     - 0.5381
+     - 0.6197
+     - 598 to 600
+     - 803
+     - 770
+     - 764
+     - -0.0082 %
+   * - ss_cold
+     - 0.5033
+     - 0.5796
+     - 645 to 647
+     - 649
+     - 439
+     - 434
+     - -0.0092 %
+
+Ic runs 0.7 % to 7.6 % above the nominal 0.5 mA. The sinks under the gate line see its voltage on their drains while the input diode sees about 0.33 V, and the long but narrow NMOS devices carry enough output conductance to turn that difference into current (finding D3 of the design review). The error is common to every unit and to the DAC, so the ratio rows and the trim step keep it out. It raises the full-scale currents by as much, and the full-scale ratio row still holds with a margin of four.
+
+The schematic draws each unit as one ``unit_cell`` instance with m = 40, and the kit's model gives one instance a single draw of its 4 nm width and 2 nm length spread. The 2 nm on a length of 4 µm alone is 0.05 % of current, so the schematic reads the unit mismatch about twice the 0.034 % that the sizing predicts for 40 independent stacks. The extracted bank has a device for each finger and will read lower.
+
+Simulator tolerance
+-------------------
+
+The benches run with reltol 1e-6 and vntol 1e-9 (``[spice]`` in ``signoff/bank.toml``). The dc, sweep and trim benches were run once more at tt with reltol 1e-7 and vntol 1e-10. Every current of the dc states came out equal to the 12th digit, so the averaged ratio agreed to better than 0.001 ppm, and ratio_agree_ppm read 0.073 ppm against 0.052 ppm. delta_pct moved by at most 0.00001 % and the DNL by 0.00001 LSB. Newton converges quadratically near the solution, so the point that first meets the tolerance is already far more accurate than it.
+
+Cost of an operating point
+--------------------------
+
+Every run leaves ``cost.txt`` with the cumulative Newton iterations and analysis time after each point, and ``bench/cost.tcl`` turns them into iterations and seconds a point. The table compares the node sets of the benches (gate line, iref and both outputs) with node sets on more nets (the X nodes, the reference X node and the DAC drains as well), on the schematic at every corner without mismatch (``signoff sim`` on 2026-12-19).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dc, iterations a point
+     - trim, iterations a code
+     - dc with more node sets
+     - trim with more node sets
+   * - tt
+     - 28
+     - 28
+     - 172 a state, 1,623 a unit alone (gmin stepping)
+     - 182
+   * - ss_hot
+     - 30
+     - 30
+     - 22
+     - 21
+   * - ff_cold
+     - 26
+     - 26
+     - 25
+     - 24
+   * - ss_cold
+     - 32
+     - 32
+     - 304 a state, 190 a unit alone (gmin stepping)
+     - 288
+
+The rough node sets on the X nodes (vdd less 0.6 V) help at ss_hot and ff_cold but send tt and ss_cold into gmin stepping, so the benches keep the smaller set, which converges in 26 to 32 iterations everywhere. On the schematic a point takes 0.08 s to 0.11 s, and a DC sweep of 61 steps 0.53 s to 0.62 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench before extraction
+     - Runs
+     - Points a run
+     - Wall time on 8 cores
+   * - dc
+     - 124
+     - 14
+     - 43 s
+   * - fullscale
+     - 4
+     - 14
+     - 4 s
+   * - sweep
+     - 4
+     - 12 and 6 sweeps
+     - 8 s
+   * - trim
+     - 44
+     - 64
+     - 53 s
+
+The four benches took 1 min 48 s of wall time and 11 min 47 s of processor time on 8 cores, of which 446 s were ngspice analysis and the rest the start of ngspice, the kit's models and the post scripts. On 2 cores they would take about 6 minutes. The estimate for the extracted bank is in the simulation cost document.
