@@ -24,7 +24,7 @@ RINGS_unit_array := 1 1
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all gds netlists benches schematic-benches bench-cost fullscale lvs-taps check-rings offsets sizing attempts tables cost finger-width test signoff clean
+.PHONY: all gds netlists benches schematic-benches fullscale lvs-taps check-rings offsets sizing attempts tables cost finger-width test signoff clean
 .DELETE_ON_ERROR:
 
 all: gds netlists build/models/transducer.osdi benches
@@ -45,8 +45,9 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/*.sym
 	    -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1 || { cat build/netlist/$*.log; exit 1; }
 	@test -s $@
 
-# the bank netlist carries the subcircuits of its cells
+# a netlist carries the subcircuits of its cells
 build/netlist/bank.spice: xschem/unit_cell.sch xschem/trim_unit.sch xschem/driver.sch xschem/inverter.sch
+build/netlist/unit_array.spice: xschem/unit_cell.sch
 
 build/models/transducer.osdi: models/transducer.va
 	@mkdir -p build/models
@@ -74,7 +75,7 @@ schematic-benches: all
 	    echo "$$bench: $$(( $$(date +%s) - start )) s, signoff sim exit $$code"; \
 	    grep -E "^(row |Not a sign-off)" build/schematic_benches/$$bench.log; \
 	    if [ $$code -gt 1 ]; then cat build/schematic_benches/$$bench.log; status=1; \
-	    else tclsh bench/rows.tcl build/schematic_benches/$$bench.log > /dev/null || status=1; fi; \
+	    else verdicts=$$(tclsh bench/rows.tcl build/schematic_benches/$$bench.log 2>&1) || { echo "$$verdicts"; status=1; }; fi; \
 	done; \
 	tclsh bench/cost.tcl build/signoff/bank.sim.*/spec/*/* || status=1; \
 	exit $$status
