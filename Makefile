@@ -6,10 +6,10 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := unit_cell guard_ring guard_ring_ptap matched_pair matched_pair_nmos matched_pair_wide mirror_array unit_array
+CELLS := unit_cell guard_ring guard_ring_ptap matched_pair matched_pair_nmos matched_pair_wide mirror_array unit_array nmos_array driver inverter trim_switch bank
 
-# cells with a schematic and no layout yet
-SCHEMATICS := bank trim_unit driver inverter
+# a cell with a schematic only, drawn inside the nmos array
+SCHEMATICS := trim_unit
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 # mirror arrays and guard rings that each cell must hold
@@ -21,10 +21,15 @@ RINGS_matched_pair_nmos := 0 0
 RINGS_matched_pair_wide := 0 0
 RINGS_mirror_array := 1 1
 RINGS_unit_array := 1 1
+RINGS_nmos_array := 1 1
+RINGS_bank := 2 2
+RINGS_driver := 0 0
+RINGS_inverter := 0 0
+RINGS_trim_switch := 0 0
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all gds netlists benches schematic-benches fullscale lvs-taps check-rings offsets sizing attempts tables cost finger-width test signoff clean
+.PHONY: all gds netlists benches schematic-benches fullscale lvs-taps check-rings offsets sizing attempts tables cost finger-width area test signoff clean
 .DELETE_ON_ERROR:
 
 all: gds netlists build/models/transducer.osdi benches
@@ -48,6 +53,8 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/*.sym
 # a netlist carries the subcircuits of its cells
 build/netlist/bank.spice: xschem/unit_cell.sch xschem/trim_unit.sch xschem/driver.sch xschem/inverter.sch
 build/netlist/unit_array.spice: xschem/unit_cell.sch
+build/netlist/trim_switch.spice: xschem/inverter.sch
+build/netlist/nmos_array.spice: xschem/trim_unit.sch
 
 build/models/transducer.osdi: models/transducer.va
 	@mkdir -p build/models
@@ -123,6 +130,9 @@ finger-width:
 	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/finger_width/
 	cd build/finger_width && OMP_NUM_THREADS=1 ngspice -b ../../sizing/finger_width.sp > run.log 2>&1
 	grep "^finger " build/finger_width/run.log
+
+area:
+	tclsh check/area.tcl
 
 test: all lvs-taps check-rings
 	tclsh tests/all.tcl

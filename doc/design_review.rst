@@ -121,7 +121,7 @@ The plan of the bank was reviewed against its specification before design work s
 Findings of the design work
 ---------------------------
 
-Three faults of the plan were found while the bank's benches were built. None needed a change of topology or ports.
+Three faults of the plan were found while the bank's benches were built, and a fourth when the bank was first extracted. None needed a change of topology or ports.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,8 @@ Three faults of the plan were found while the bank's benches were built. None ne
      - low
      - None so far. The error is common to every unit and the DAC, so the ratio and the trim step keep it out, and the ic row keeps 2.4 % of margin at ff_cold.
      - row ic before extraction: 0.538 mA at ff_cold against 0.55 mA
+   * - D4
+     - The plan costs a point of the extracted bank by its device count. The first extraction of the drawn bank (2,820 devices, 51,282 resistors) took 16.6 s for one operating point at tt, 0.31 s a Newton iteration, and without a shunt on every node it met a singular matrix and gmin stepping. The supply mesh, which joined the rows of the unit array in every column, and the wide output buses, which joined every spine in every row, came out of signoff's extraction as networks that tie each terminal to many others.
+     - high
+     - The rows of the unit array meet only in TopMetal2 stripes over the two outer columns on each side, the wide buses stop at the column edges, the NMOS array takes a Metal4 rail at its sides, and the benches run with KLU and ``rshunt=1e13``. The same bank extracts to 34,963 resistors and takes 6.1 s at 35 iterations (0.17 s an iteration).
+     - layout document (mirror array); simulation cost document

@@ -29,15 +29,17 @@ Each tap strip has a contact every 5 µm and no more. A full row of contacts gav
 Mirror array
 ------------
 
-``mirror_array`` places one cell (the ``unit_cell`` stack, or a plain device drawn as a ``unit_cell`` without cascodes) at every position of a pattern, surrounds the pattern with a ring of dummies, routes every port and draws a guard ring around it all.
+``mirror_array`` places one cell (the ``unit_cell`` stack, a plain device drawn as a ``unit_cell`` without cascodes, or a ``series_cell``) at every position of a pattern, surrounds the pattern with a ring of dummies, routes every port and draws a guard ring around it all.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Meaning
+   * - generator
+     - ``unit_cell`` (default) or ``series_cell``
    * - cell
-     - ``unit_cell`` parameters of every position
+     - parameters of the generator's cell at every position
    * - pattern
      - rows from the top, each a list of device names; ``-`` is a spare position, drawn as a dummy
    * - widths
@@ -45,7 +47,7 @@ Mirror array
    * - pitch
      - column pitch in µm, by default that of the widest cell
    * - nets
-     - for every device, the net of every port of the cell
+     - for every device, the net of every port of the cell; ``-`` leaves the inner node x of a cell open
    * - rail
      - the net of dummies, guard ring and supply mesh (vdd for pmos, vss for nmos by default)
    * - wide
@@ -54,6 +56,10 @@ Mirror array
      - nets that get a plain label instead of a port
    * - joins
      - nets routed apart that meet another net only at its port
+   * - mesh
+     - ``top`` (via stacks up to TopMetal) or ``edge`` (Metal4 straps over the two ring columns) for the rail
+   * - labels
+     - 0 leaves every label out, for an array inside a larger cell
    * - tolerance
      - largest distance of a device centroid from the array centre, in grid steps (0.01)
 
@@ -61,7 +67,9 @@ A pattern whose device centroid lies further than the tolerance from the array c
 
 The ring of dummies is one finger wide. The left and right sides are columns of dummy stacks of the cell's own geometry, and the top and bottom are rows of one-finger dummies, one for each column, corners included. Every terminal of a dummy is on the rail.
 
-Every row of cells has a horizontal Metal3 bus for each net met in the array, and a 2 µm Metal3 band of the rail in its middle, which runs into the guard ring at both ends. Each pin meets its own bus, or the band, with a Via2 row. Metal4 spines join the buses of a net from row to row and carry it to the bottom edge of the cell. The rail reaches the band through a via stack on every column edge of every row up to a TopMetal1 stripe over the row. TopMetal2 stripes run down every column to a TopMetal2 bar along the top edge, which holds the rail port.
+Every row of cells has a horizontal Metal3 bus for each net met in the array, and a 2 µm Metal3 band of the rail in its middle, which runs into the guard ring at both ends. Each pin meets its own bus, or the band, with a Via2 row. Metal4 spines join the buses of a net from row to row and carry it to the bottom edge of the cell. A wide net has a spine in every column, and its buses stop at the column edges. With the ``top`` mesh the rail reaches the band through a via stack on every column edge of every row up to a TopMetal1 plate over the row, and TopMetal2 stripes over the two outer columns on each side run from every plate to a TopMetal2 bar along the top edge, which holds the rail port. The ``edge`` mesh joins the bands with Metal4 straps over the ring columns and a Metal4 bar along the top, and serves an array that carries no more than a mirror input's current.
+
+The rows of an array meet only in the side stripes, and a wide net's buses meet only in its spines. Magic's resistance extraction in signoff runs with every net whole (``extresist`` with no threshold and no simplification), and a supply mesh that joins every row in every column came out as a network in which each source is tied to every other. In the first drawn bank the TopMetal2 stripe of every column and the wide buses run through gave 51,282 resistors and 16.6 s for one operating point at 53 Newton iterations (0.31 s an iteration). With the rows joined only at the sides and the wide buses cut at the column edges the same bank extracts to 34,963 resistors and takes 0.17 s an iteration (``signoff extract`` and one ngspice operating point at tt, 2026-12-20). Vias on a horizontal wire fill the wire's height. That was tried first, against strips of metal along a via row that might each be one extraction tile touching every via, and on its own it left the resistor count of the unit array as it was.
 
 Unit array
 ----------
@@ -99,7 +107,7 @@ Unit offsets
 
 ``make offsets`` runs ``bench/unit_offsets.tcl`` on the extracted array. The reference takes an ideal 50 µA, the outputs are held at the transducer voltages of the nominal point (55.1 mV and 293.3 mV) and every unit in turn is the only one on the hot output, from node sets on the gate line and the X nodes. The offset of a unit is its current against the mean of the other five. The bench was checked against a hand calculation: a 0.5 Ω resistor in the supply of unit 3 of the schematic moved it by -0.1900 %, where -gm R / (1 + gm R) with the gm/ID of the sizing tables gives -0.1901 %.
 
-At tt on the netlist of ``signoff run`` (Magic, ``parasitics = "rc"``, 31,889 resistors, 2026-12-19):
+At tt on the array extracted by ``signoff extract`` after the rows were joined only at the side stripes (Magic, ``parasitics = "rc"``, 15,193 resistors, 2026-12-20):
 
 .. list-table::
    :header-rows: 1
@@ -112,21 +120,157 @@ At tt on the netlist of ``signoff run`` (Magic, ``parasitics = "rc"``, 31,889 re
      - 5
      - 6
    * - Current (µA)
-     - 500.7104
-     - 500.7120
-     - 500.7119
-     - 500.7125
-     - 500.7106
-     - 500.7092
+     - 500.7287
+     - 500.7319
+     - 500.7318
+     - 500.7323
+     - 500.7280
+     - 500.7252
    * - Offset (%)
      - -0.0002
-     - +0.0002
-     - +0.0002
-     - +0.0003
-     - -0.0001
-     - -0.0005
+     - +0.0005
+     - +0.0005
+     - +0.0006
+     - -0.0004
+     - -0.0011
 
-The worst unit is 0.0005 % off against the ±0.1 % of the unit_offset rows. The bench runs at tt only, and the rows will be judged on the bank at every corner.
+The worst unit is 0.0011 % off against the ±0.1 % of the unit_offset rows, where the array with a TopMetal2 stripe over every column gave 0.0005 % (31,889 resistors, 2026-12-19). A point took 1.83 s against 3.06 s. The bench runs at tt only, and the rows are judged on the bank at every corner.
+
+Series cell
+-----------
+
+``series_cell`` is a narrow diffusion column holding two devices of one gate in series: the source row at the top, the first gate, the inner node x, the second gate and the drain row at the bottom. It draws the trim unit of the NMOS mirror (two devices of 1/6.5 in series, which stay within the 10 µm length range of the lv models). The gates are contacted on a Metal1 track at the left, and a Metal1 rail bar at the right ties the source row to the tap strips at both ends of the column. Every port has a Metal2 pin over the full height: g over the gate track, s over the rail bar, x and d as straps of 0.3 µm at the left and right edges of the column, which is why the width is at least 1 µm. The 1/6.5 cell measures 3.4 µm by 17.48 µm.
+
+NMOS array
+----------
+
+``nmos_array`` holds the input diode (200 cells), the main sink (168 cells) and the six bits of the trim DAC (1 to 32 cells, every cell its own trim unit) as series cells, drawn by ``mirror_array`` from ``prim::bank_nmos_array``. The 431 cells fill a grid of 15 rows of 29 columns at a pitch of 3.4 µm, with the single cell of bit 0 at the centre and the 4 spares at the corners, so every centroid lies on the array centre. The diode and the sink strap their inner nodes over all their cells (``diode_x`` and ``sink_x``), as the schematic draws them with one midpoint each, and every trim unit keeps its inner node to itself. The array uses the ``edge`` rail mesh, because it carries no more than the 108 µA of the mirror input, sink and DAC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Function
+   * - vss
+     - Metal4 bar on the top edge
+     - sources, substrate and guard ring
+   * - iref
+     - Metal4 spine, bottom edge
+     - gates and the diode's drains
+   * - line
+     - Metal4 spine, bottom edge
+     - drains of the main sink
+   * - d0 … d5
+     - Metal4 spines, bottom edge
+     - drains of the trim bits
+
+Logic cells
+-----------
+
+``lib/inverter.tcl`` draws a CMOS inverter with the NMOS fingers at the left and the PMOS fingers at the right, gates vertical, and every island centred on the cell's middle line, so that a row of such cells is one row of islands for the layout check and not an array that needs a dummy ring. The supply rails are Metal2 along the bottom (vss) and top (vdd) edges over tap strips that stop short of the cell sides, so abutted cells join their rails and no tap loop forms. The inputs and outputs are Metal3 pins of 0.6 µm, and a cell holds nothing on Metal4 or above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - Size (µm)
+   * - driver
+     - cascode gate driver, NMOS 20/0.13 in 2 fingers, PMOS 40/0.13 in 4 fingers
+     - 5.89 x 13.64
+   * - inverter
+     - NMOS 1/0.13, PMOS 2/0.13
+     - 3.45 x 13.64
+   * - trim_switch
+     - steering pair of one trim bit (MLINE to line, MVDD to vdd, each 10/1 in 2 fingers, interdigitated ABBA without end dummies) and the inverter of the MVDD gate
+     - 10.47 x 13.64
+
+All three are drawn at the row height of the driver, so they abut in any order.
+
+Bank
+----
+
+``bank`` is assembled by ``layout/bank.tcl`` and ``lib/bank.tcl``. The unit array sits at the origin and the NMOS array 6 µm to the right of its ring. Below the unit array a routing channel holds one Metal5 track for each of the nets ga1 … ga6, gb1 … gb6, line, vss and d0 … d5, at a pitch of 1.2 µm, with Metal4 verticals from the array exits down to the tracks. Below the channel one row holds the cold and the hot driver of each unit under the unit array and the six trim switches under the NMOS array, next to the DAC drains, and Metal4 verticals run from their Metal3 pins up to the tracks. The rails of the row run through the gap between the two groups. Each group takes the first place, in steps of 0.2 µm from 10 µm for the drivers and from the left edge of the NMOS array's ring for the switches, at which no two shapes of different nets on one layer come closer than 0.3 µm. The reference drains join the gate line in the unit array at its ``line`` exit, and the sink current reaches that point through the line track, so no reference current flows where the M1 gates tap the line.
+
+The supply reaches the units through the TopMetal2 bar of the unit array, whose middle holds the ``vdd`` port, so both side stripes carry half the current. The row's vss rail leaves the row at its right end on Metal2 and meets the vss track, which also takes the NMOS array's left rail strap and the gate of the reference's active cascode. The row's vdd rail leaves at its left end and rises on Metal2 to the ntap ring of the unit array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer and place
+   * - vdd
+     - TopMetal2, middle of the unit array's top bar
+   * - vss
+     - Metal4, middle of the NMOS array's top bar
+   * - iref, trim[5:0], sel[5:0]
+     - Metal4, on one line below the logic row
+   * - out_cold, out_hot
+     - Metal5, middle of the unit array's output bars
+
+The top cell also labels the inner nets that the benches probe (line, d0 … d5, ga1 … ga6, gb1 … gb6 on their tracks, x1 … x6 and xr on the spine ends of the unit array), so that they keep their names under a layout fault. The arrays and logic cells inside the bank are drawn without labels of their own.
+
+Area
+~~~~
+
+The drawn bank measures 403.67 µm by 392.36 µm, 158,384 µm² (signoff's ``bank.area_um2``), against the 30,000 µm² of the area row, a stretch row. ``make area`` (``check/area.tcl``) divides the bounding box from the generators' plans:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Item
+     - Count
+     - µm²
+     - Share
+   * - PMOS unit array
+     - unit and reference stacks
+     - 244
+     - 80,391
+     - 50.8 %
+   * - PMOS unit array
+     - dummy stacks and spares
+     - 28 + 8
+     - 11,861
+     - 7.5 %
+   * - PMOS unit array
+     - one-finger dummy rows
+     - 2
+     - 3,571
+     - 2.3 %
+   * - PMOS unit array
+     - guard ring and clearance, wiring outside the ring
+     -
+     - 5,073
+     - 3.2 %
+   * - NMOS array
+     - series cells
+     - 431
+     - 25,615
+     - 16.2 %
+   * - NMOS array
+     - dummy cells and spares, one-finger dummy rows
+     - 30 + 4, 2
+     - 3,855
+     - 2.4 %
+   * - NMOS array
+     - guard ring and clearance, wiring outside the ring
+     -
+     - 1,311
+     - 0.8 %
+   * - logic row
+     - drivers and trim switches, and the rail ends beside them
+     - 18
+     - 5,502
+     - 3.5 %
+   * - routing
+     - channel, port wires and the space between and around the blocks
+     -
+     - 21,204
+     - 13.4 %
+
+The active stacks alone take 106,006 µm², 3.5 times the row, so no floor plan meets it. Only smaller devices would, and the unit's size is set by the compliance and matching rows (see the sizing document).
 
 Matched pair
 ------------
@@ -147,6 +291,6 @@ Layout check
 
 Gates are GatPoly over Activ. KLayout's netlist extraction joins diffusion, contacts and every metal and via, a rail net is one that touches tap diffusion, and a gate is a dummy when its poly and its source and drain lie on rail nets. Gate islands inside one ring hole and at most 10 µm apart form a cluster, and a cluster with an active gate over two columns and two rows or more is a mirror array. Columns and rows come from the island extents, and each of the eight grid neighbours of an active island must be occupied. A guard ring is a tap polygon with one hole whose Metal1 closes a loop over it and whose contacts lie at most 0.40 µm apart along each side (Magic leaves 0.18 µm between cuts and 0.52 µm where one is missing), with at most 0.55 µm around a corner. The array must lie inside the hole.
 
-It fails on a missing, empty or unreadable GDS, on a file with no or several top cells, on a count of arrays or rings other than the expected one, and on a crash. Its faults are the ``[[fault]]`` entries ``deleted_dummy`` (the fourth dummy of the top ring row not drawn) and ``deleted_ring_segment`` (the left side of every ntap ring not drawn) in ``signoff/bank.toml``, both caught by ``make check-rings``.
+It fails on a missing, empty or unreadable GDS, on a file with no or several top cells, on a count of arrays or rings other than the expected one, and on a crash. Its faults are the ``[[fault]]`` entries ``deleted_dummy`` (the fourth dummy of the top ring row not drawn) and ``deleted_ring_segment`` (the left side of every ntap ring not drawn) in ``signoff/bank.toml``, both caught by ``make check-rings`` on the unit array, and ``deleted_dummy_bank`` and ``deleted_ring_segment_bank``, the same patches caught on the bank, which must hold two mirror arrays and two guard rings.
 
 The check only tests that a grid position is occupied, so a one-finger dummy in place of a stack passes, and any rail net counts, not only the array's own. A cluster without an active device is not an array. A ring that is not a rectangle is checked for contacts by merging them within 0.40 µm in every direction, which misses a lone missing corner contact there.

@@ -63,36 +63,96 @@ CI budget
 
 The benches solve one operating point a DEM state or trim code from node sets (see the verification document), so their cost is the number of points times the seconds a point. On the schematic a point takes 26 to 32 Newton iterations and 0.08 s to 0.11 s at every corner, and the four benches before extraction took 1 min 48 s on 8 cores and 11 min 47 s of processor time (``make schematic-benches``, 2026-12-19). About 6 minutes on 2 cores.
 
-After extraction the seconds a point follow from the unit array, 3.7 s to 4.6 s for its 1,720 devices with KLU and node sets. The bank adds the NMOS mirror and DAC, which the sizing estimate puts at 1,368 devices with their dummies, so the bank holds about 3,050 devices. Scaled by the device count, a point of the extracted bank takes about 7 s, and a sweep step about a tenth of that, as on the schematic (0.53 s to 0.62 s for 61 steps against 0.08 s to 0.11 s a point).
+Extracted bank
+--------------
+
+The drawn bank extracts to 2,820 devices, 34,963 resistors and about 3,600 capacitors (``signoff extract``, 2026-12-20, after the supply and output routing described in the layout document). One operating point at tt from the benches' node sets, alone on an idle machine, took 35 Newton iterations and 6.1 s (0.17 s an iteration). The dc and trim benches were then run on the extracted bank at the four corners without mismatch (``signoff sim signoff/bank.toml dc --samples 0`` and the same for trim, 2026-12-20, four dc and four trim runs at once on 8 cores), and ``bench/cost.tcl`` read their run folders:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dc, iterations a point (mean, most)
+     - dc, seconds a point (mean)
+     - dc, wall time a run
+     - trim, iterations a code (mean, most)
+     - trim, seconds a code (mean)
+   * - tt
+     - 72, 161
+     - 18
+     - 269 s
+     - 82, 167
+     - 20
+   * - ss_hot
+     - 70, 167
+     - 18
+     - 259 s
+     - 78, 168
+     - 20
+   * - ff_cold
+     - 109, 283
+     - 25
+     - 368 s
+     - 120, 292
+     - 27
+   * - ss_cold
+     - 183, 388
+     - 39
+     - 563 s
+     - 304, 390
+     - 61
+
+The trim runs were stopped after 19 to 57 codes, so their means cover those codes. Every point starts Newton afresh from the node sets and the previous solution, and most points past the first fall back to dynamic gmin stepping (100 iterations of plain Newton, then 100 to 300 more), at ss_cold even the first. An iteration took 0.2 s to 0.3 s with the cores shared, against 0.17 s alone.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench after extraction
      - Runs
-     - Points a run
      - Estimate (core-seconds)
-   * - dc
+   * - dc: 4 corners, and 40 samples each at tt, ss_hot and ff_cold
      - 124
-     - 14
-     - 12,150
-   * - fullscale
+     - 37,300
+   * - fullscale: 4 corners, 14 points a run as dc
      - 4
-     - 14
-     - 390
-   * - trim
+     - 1,500
+   * - trim: 4 corners, and 40 samples at tt
      - 44
-     - 64
-     - 19,710
-   * - sweep
+     - 60,100
+   * - sweep: 4 corners, 12 points and 366 sweep steps a run (not measured, put at 10 minutes a run)
      - 4
-     - 12 points and 366 sweep steps
-     - 1,360
+     - 2,400
    * - total
-     -
-     -
-     - 33,610
+     - 176
+     - 101,300
 
-The estimate is about 9.3 core-hours for the extracted benches alone, 70 minutes on 8 cores and 4.7 hours on 2, to which the benches before extraction (12 core-minutes), signoff's DRC, LVS and extraction (about 5 minutes, most of it the extraction of the unit array and the bank), the tcltest suite (2 minutes) and the three simulated faults (issue 9) are added. The whole CI would take about 1 hour 20 minutes on 8 cores and about 5 hours on 2, against 60 minutes. The budget does not close on either machine.
+The benches after extraction would take about 28 core-hours: 3 h 30 min on 8 cores and about 14 hours on 2, to which ``make test`` (about 5 minutes on 8 cores), signoff's DRC, LVS and extraction of eleven cells (about 6 minutes) and the four layout faults (74 s) are added. The whole CI would take about 3 h 45 min on 8 cores against 60 minutes, a factor of 3.8, and on 2 cores a factor of about 14. The budget does not close.
 
-The lever is the seconds a point of the extracted netlist, that is the simulated device count and the resistors of the routing, and not the samples, corners or rows. About 760 of the 3,050 devices are dummies with every terminal on a rail (256 drawn in the unit array and about 506 estimated for the NMOS arrays), and a layout with fewer dummy fingers would shed some of them. The trim bench holds 60 % of the cost, and its 40 samples at tt are bound by the dnl_high_mc, dnl_low_mc and monotonic_mc rows. These figures are estimates until the bank is extracted (issue 8), which measures the seconds a point at every corner.
+Where the time goes
+~~~~~~~~~~~~~~~~~~~
+
+The estimate of 7 s a point made before the layout existed counted devices, and the extraction showed two other costs. First, the network: the first drawn bank held 51,282 resistors and took 0.31 s an iteration, and shorting one net at a time in its netlist (a probe, not a design) showed that the supply net of the unit array alone held 60 % of that. Its rows met in every column through the TopMetal2 stripes, and the wide output buses ran through every spine, so the extracted networks tied each terminal to many others. With the rows joined only at the sides and the wide buses cut at the column edges an iteration takes 0.17 s. With the supply, ground, gate line, iref and output nets all shorted it would take 0.046 s, so the rest of the network still costs about three quarters of an iteration.
+
+Second, the iterations. On the schematic a point needs 26 to 32, and on the extracted bank 35 to 390, because most points fall back to gmin stepping. These were tried on the extracted bank and none was kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (extracted bank, one to four points)
+     - Result
+   * - node sets on X1 … X6 and the reference X node as well (0.617 V and 0.682 V at tt)
+     - tt states 1 to 3 in 130 iterations against 195; at ss_cold and ff_cold the second state still went to gmin stepping (210 and 388)
+   * - ``reset`` before every point, so that Newton starts from zero as on the first point
+     - 45 iterations instead of 100 for the second state at tt, but 12 s of reset a point
+   * - a DC sweep of the state control (continuation)
+     - 488 iterations for three states at tt
+   * - ``rshunt`` of 1e10, 1e11 or 1e12 ohm instead of 1e13
+     - gmin stepping at the same points
+   * - ``itl1`` = 500 or 1000, ``gmin`` = 1e-11 or 1e-10
+     - gmin stepping at the same points, or plain Newton running on
+   * - ``gminfactor`` = 100
+     - first trim code at ss_cold in 172 iterations against 388, the second in 313 against about 300
+   * - source stepping instead of gmin stepping
+     - failed at ss_cold
+
+The levers left for the CI budget are the extracted network of the remaining large nets, the device count (510 of the 2,820 devices are dummies with every terminal on a rail) and the Newton start of each point. The samples, corners and rows stay as the specification places them.

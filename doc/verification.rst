@@ -1,12 +1,12 @@
 Verification
 ============
 
-The bank is judged by the rows of its specification at four corners (tt, ss_hot, ff_cold and ss_cold) and, where a row asks for it, on 40 fixed-seed mismatch samples. ``signoff`` runs the benches below on the extracted bank. Until the bank's layout exists, the same benches run on the schematic netlist (``signoff sim --schematic``), which holds each figure to the same row. ``make schematic-benches`` runs all four at every corner and sample of their rows, and ``make test`` runs it after the tcltest suite. It fails when a row is missed on the schematic and the pending list does not name that row's schematic item.
+The bank is judged by the rows of its specification at four corners (tt, ss_hot, ff_cold and ss_cold) and, where a row asks for it, on 40 fixed-seed mismatch samples. ``signoff run`` runs the benches below on the bank extracted by Magic with wire resistance (``parasitics = "rc"``). The same benches also run on the schematic netlist (``signoff sim --schematic``), which holds each figure to the same row. ``make schematic-benches`` runs all four at every corner and sample of their rows, and ``make test`` runs it after the tcltest suite. It fails when a row is missed on the schematic and the pending list does not name that row.
 
 Testbench
 ---------
 
-Each bench is an ngspice deck written by ``bench/decks.tcl`` into ``build/bench`` from the bank's netlist and the DEM sequence of ``bench/sequence.tcl`` (``{1 2 3 4 5 6}``). The deck places the bank between an ideal supply, an ideal 50 µA source into ``iref`` and two transducer models (``models/transducer.va``, compiled by OpenVAF: 110 Ω, 0.0017/K, 53,500 K/W, 40 µs). Ideal elements appear only in the deck.
+Each bench is an ngspice deck written by ``bench/decks.tcl`` into ``build/bench`` from the bank's netlist and the DEM sequence of ``bench/sequence.tcl`` (``{1 2 3 4 5 6}``). The deck places the bank between an ideal supply, an ideal 50 µA source into ``iref`` and two transducer models (``models/transducer.va``, compiled by OpenVAF: 110 Ω, 0.0017/K, 53,500 K/W, 40 µs). Ideal elements appear only in the deck. The model's resistance has a floor of r0 / 2. Without it a voltage-driven wire has a second DC solution with a negative resistance and negative power (-7.2 Ω and a rise of -626 K at 0.29 V), and on the extracted bank Newton reached it after gmin stepping in two states at ff_cold and one at ss_cold (cold currents of -13 mA, which the dc post script refuses). The floor lies far below any physical resistance, so the operating points of the wire are those of the plain model.
 
 Two control voltages select the state and the trim code. Behavioural sources in the deck decode them into ``sel[5:0]`` and ``trim[5:0]`` at the supply level, and ``alter`` sets them before each operating point.
 
@@ -178,6 +178,53 @@ The operating point at each corner, from the dc and fullscale benches of the sam
 Ic runs 0.7 % to 7.6 % above the nominal 0.5 mA. The sinks under the gate line see its voltage on their drains while the input diode sees about 0.33 V, and the long but narrow NMOS devices carry enough output conductance to turn that difference into current (finding D3 of the design review). The error is common to every unit and to the DAC, so the ratio rows and the trim step keep it out. It raises the full-scale currents by as much, and the full-scale ratio row still holds with a margin of four.
 
 The schematic draws each unit as one ``unit_cell`` instance with m = 40, and the kit's model gives one instance a single draw of its 4 nm width and 2 nm length spread. The 2 nm on a length of 4 µm alone is 0.05 % of current, so the schematic reads the unit mismatch about twice the 0.034 % that the sizing predicts for 40 independent stacks. The extracted bank has a device for each finger and will read lower.
+
+First figures after extraction
+------------------------------
+
+The dc bench ran on the extracted bank at the four corners without mismatch (``signoff sim signoff/bank.toml dc --samples 0``, Magic with ``parasitics = "rc"``, 2026-12-20). Every row of the bench is met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - Row
+   * - ic_ma
+     - 0.5214
+     - 0.5070
+     - 0.5384
+     - 0.5034
+     - 0.45 to 0.55
+   * - iref_headroom_mv
+     - 858.8
+     - 718.6
+     - 996.5
+     - 677.1
+     - ≥ 450
+   * - ratio_err_pct
+     - -0.0053
+     - -0.0108
+     - -0.0058
+     - -0.0067
+     - ±0.06
+   * - ratio_agree_ppm
+     - 1.37
+     - 1.87
+     - 1.35
+     - 1.74
+     - ≤ 10
+   * - dev1_pct … dev6_pct, worst
+     - -0.0011 (unit 6)
+     - -0.0010 (unit 6)
+     - -0.0013 (unit 6)
+     - -0.0012 (unit 6)
+     - ±0.1
+
+The unit offsets at tt are -0.00026, +0.00054, +0.00052, +0.00065, -0.00032 and -0.00112 % for units 1 to 6, in the same order and within 0.0001 % of ``make offsets`` on the extracted unit array alone. ratio_agree_ppm rose from 0.05 ppm on the schematic to 1.4 to 1.9 ppm, still a fifth of its row. These runs left out the mismatch samples and the trim, fullscale and sweep benches, which ``signoff run`` judges.
 
 Simulator tolerance
 -------------------

@@ -2,11 +2,13 @@ namespace eval prim {}
 
 set prim::library [file dirname [file normalize [info script]]]
 source [file join $prim::library unit_cell.tcl]
+source [file join $prim::library series_cell.tcl]
 source [file join $prim::library guard_ring.tcl]
 source [file join $prim::library pattern.tcl]
 
 proc prim::mirror_array_defaults {} {
     return {
+        generator unit_cell
         cell {type nmos w 6 l 2 lc 0.5 fingers 4 cascode_fingers 2 cascodes 0}
         pattern {{A B B A}}
         widths {}
@@ -16,6 +18,8 @@ proc prim::mirror_array_defaults {} {
         wide {}
         internal {}
         joins {}
+        mesh top
+        labels 1
         tolerance 0.01
     }
 }
@@ -28,12 +32,21 @@ proc prim::mirror_array_rules {} {
         via 0.20 via_inset 0.05
         spine 0.40 spine_space 0.40 wide_spine 1.20 spine_clear 1.00
         stack_pad 1.00 top_via 0.80 top_via2 1.90
-        top1_space 1.64 top2_space 2.00 bar 2.00 bar_space 0.60 top_bar 5.00 top_bar_gap 2.00
-        exit 1.00 label 0.40
+        top1_space 1.64 top2_space 2.00 top2_width 2.00 feed_columns 2 bar 2.00 bar_space 0.60 top_bar 5.00 top_bar_gap 2.00
+        exit 1.00 label 0.40 edge_bar 2.00
     }
 }
 
-proc prim::mirror_array_ports {cell} {
+# a cell generator's procs, called for the array's generator
+proc prim::mirror_array_call {parameters what args} {
+    return [prim::[dict get $parameters generator]_$what {*}$args]
+}
+
+proc prim::mirror_array_ports {parameters} {
+    if {[dict get $parameters generator] eq "series_cell"} {
+        return [prim::series_cell_ports]
+    }
+    set cell [dict get $parameters cell]
     switch [dict get $cell cascodes] {
         0 {return {s g d}}
         1 {return {s g x ga da}}
@@ -45,12 +58,21 @@ proc prim::mirror_array_check {parameters} {
     set checked [prim::merge_parameters mirror_array [prim::mirror_array_defaults] $parameters]
     dict with checked {}
 
-    set cell [prim::unit_cell_check [dict merge $cell {labels 0}]]
+    if {$labels ni {0 1}} {
+        error "mirror_array: labels must be 0 or 1, not '$labels'"
+    }
+    if {$mesh ni {top edge}} {
+        error "mirror_array: mesh must be top or edge, not '$mesh'"
+    }
+    if {$generator ni {unit_cell series_cell}} {
+        error "mirror_array: generator must be unit_cell or series_cell, not '$generator'"
+    }
+    set cell [prim::${generator}_check [dict merge $cell {labels 0}]]
     dict set checked cell $cell
-    if {[dict get $cell cascodes] > 0 && [dict get $cell cascode_fingers] != 2} {
+    if {$generator eq "unit_cell" && [dict get $cell cascodes] > 0 && [dict get $cell cascode_fingers] != 2} {
         error "mirror_array: stack cells need cascode_fingers 2, so that every drain has a full-height pin"
     }
-    set ports [prim::mirror_array_ports $cell]
+    set ports [prim::mirror_array_ports $checked]
 
     set centroids [prim::pattern_check $pattern $tolerance]
     set devices [lsort -dictionary [dict keys $centroids]]
@@ -74,8 +96,12 @@ proc prim::mirror_array_check {parameters} {
             if {$port ni $ports} {
                 error "mirror_array: device $device has no port '$port' (ports: $ports)"
             }
-            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
+            # "-" leaves the pin open, for a node inside each cell
+            if {$net ne "-" && ![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
                 error "mirror_array: net '$net' of $device $port is not a plain label name"
+            }
+            if {$net eq "-" && $port ne "x"} {
+                error "mirror_array: only the inner node x may be left open, not $port of $device"
             }
         }
     }
@@ -94,7 +120,7 @@ proc prim::mirror_array_check {parameters} {
     }
     foreach {list what} [list $wide wide $internal internal [dict keys $joins] joined [dict values $joins] joined] {
         foreach net $list {
-            if {![dict exists $used $net] || $net eq $rail} {
+            if {![dict exists $used $net] || $net eq $rail || $net eq "-"} {
                 error "mirror_array: $what net '$net' is no net of a device, or is the rail"
             }
         }
@@ -106,13 +132,13 @@ proc prim::mirror_array_check {parameters} {
     }
 
     # a width per device at a common pitch
-    set extent [prim::unit_cell_extent $cell]
+    set extent [prim::${generator}_extent $cell]
     set widest [dict get $extent width]
     dict for {device w} $widths {
         if {$device ni $devices} {
             error "mirror_array: a width is given for $device, which the pattern does not place"
         }
-        set variant [prim::unit_cell_extent [dict merge $cell [list w $w]]]
+        set variant [prim::${generator}_extent [dict merge $cell [list w $w]]]
         set widest [expr {max($widest, [dict get $variant width])}]
     }
     if {$pitch eq ""} {
@@ -148,7 +174,8 @@ proc prim::mirror_array_finger_height {cell} {
 }
 
 # one finger over a short island, every terminal on the rail, as drawn in the top and bottom rings
-proc prim::mirror_array_finger {cell} {
+proc prim::mirror_array_finger {parameters} {
+    set cell [dict get $parameters cell]
     set rules [prim::unit_cell_rules]
     dict with rules {}
     set margin [dict get [prim::mirror_array_rules] finger_margin]
@@ -156,8 +183,12 @@ proc prim::mirror_array_finger {cell} {
     set l [dict get $cell l]
     set layers [prim::diffusion_types [dict get $cell type]]
     dict with layers {}
-    lassign [prim::unit_cell_tracks] inner outer
-    set extent [prim::unit_cell_extent $cell]
+    if {[dict get $parameters generator] eq "series_cell"} {
+        set outer [prim::series_cell_track]
+    } else {
+        lassign [prim::unit_cell_tracks] inner outer
+    }
+    set extent [prim::mirror_array_call $parameters extent $cell]
     set left [dict get $extent left]
     set right [expr {$left + [dict get $extent width]}]
     set height [prim::mirror_array_finger_height $cell]
@@ -200,12 +231,12 @@ proc prim::mirror_array_plan {parameters} {
     set pattern [dict get $parameters pattern]
     lassign [prim::pattern_size $pattern] rows columns
     set rail [dict get $parameters rail]
-    set ports [prim::mirror_array_ports [dict get $parameters cell]]
+    set ports [prim::mirror_array_ports $parameters]
 
     set cell [dict get $parameters cell]
-    set stack_height [dict get [prim::unit_cell_extent $cell] height]
+    set stack_height [dict get [prim::mirror_array_call $parameters extent $cell] height]
     set finger_height [prim::mirror_array_finger_height $cell]
-    lassign [prim::unit_cell_reach $cell] reach_bottom reach_top
+    lassign [prim::mirror_array_call $parameters reach $cell] reach_bottom reach_top
 
     # positions with ring columns at both ends and ring rows at top and bottom
     set grid {}
@@ -228,7 +259,7 @@ proc prim::mirror_array_plan {parameters} {
         foreach device $line {
             foreach port $ports {
                 set net [prim::mirror_array_pin_net $parameters $device $port]
-                if {$net ne $rail && $net ni $nets} {
+                if {$net ne $rail && $net ne "-" && $net ni $nets} {
                     lappend nets $net
                 }
             }
@@ -317,7 +348,7 @@ proc prim::mirror_array_draw {parameters} {
     set type [dict get $cell type]
     set pitch [dict get $parameters pitch]
     set rail [dict get $parameters rail]
-    set ports [prim::mirror_array_ports $cell]
+    set ports [prim::mirror_array_ports $parameters]
     set top [lindex [cellname list self] 0]
 
     # one subcell for every cell drawn
@@ -328,12 +359,12 @@ proc prim::mirror_array_draw {parameters} {
         if {![dict exists $variants $variant]} {
             set name ${top}_stack[dict size $variants]
             load $name
-            dict set variants $variant [dict create name $name drawn [prim::unit_cell_draw $variant]]
+            dict set variants $variant [dict create name $name drawn [prim::mirror_array_call $parameters draw $variant]]
         }
     }
     set finger_name ${top}_finger
     load $finger_name
-    set finger [prim::mirror_array_finger $cell]
+    set finger [prim::mirror_array_finger $parameters]
     load $top
 
     set plan [prim::mirror_array_plan $parameters]
@@ -354,16 +385,18 @@ proc prim::mirror_array_draw {parameters} {
             # every pin meets its own bus, or the rail band
             dict for {port rectangles} [dict get $entry drawn pins] {
                 set net [prim::mirror_array_pin_net $parameters $device $port]
+                if {$net eq "-"} {
+                    continue
+                }
                 foreach rectangle $rectangles {
                     lassign $rectangle llx lly urx ury
                     set llx [expr {$x + $llx + $via_inset}]
                     set urx [expr {$x + $urx - $via_inset}]
                     if {$net eq $rail} {
-                        prim::paint_rect via2 $llx [expr {$bottom + $band_bottom + $via_inset}] \
-                            $urx [expr {$bottom + $band_top - $via_inset}]
+                        prim::paint_rect via2 $llx [expr {$bottom + $band_bottom}] $urx [expr {$bottom + $band_top}]
                     } else {
                         set centre [expr {$bottom + [dict get $buses $net]}]
-                        prim::paint_rect via2 $llx [expr {$centre - $via / 2.0}] $urx [expr {$centre + $via / 2.0}]
+                        prim::paint_rect via2 $llx [expr {$centre - $bus / 2.0}] $urx [expr {$centre + $bus / 2.0}]
                     }
                 }
             }
@@ -402,15 +435,25 @@ proc prim::mirror_array_draw {parameters} {
         foreach device [lindex $grid $row] {
             foreach port $ports {
                 set net [prim::mirror_array_pin_net $parameters $device $port]
-                if {$net ne $rail} {
+                if {$net ne $rail && $net ne "-"} {
                     dict set present $net 1
                 }
             }
         }
         dict set row_nets $row [dict keys $present]
+        # a wide net has a spine in every column, so its bus stops at the column edges; a bus
+        # run through joins every spine in every row, and the extracted network of such a mesh
+        # ties all its nodes to each other
         foreach net [dict keys $present] {
             set centre [expr {$bottom + [dict get $buses $net]}]
-            prim::paint_rect m3 $inner_left [expr {$centre - $bus / 2.0}] $inner_right [expr {$centre + $bus / 2.0}]
+            if {$net in [dict get $parameters wide]} {
+                for {set column 1} {$column <= $columns} {incr column} {
+                    prim::paint_rect m3 [expr {$column * $pitch + $bus_space / 2.0}] [expr {$centre - $bus / 2.0}] \
+                        [expr {($column + 1) * $pitch - $bus_space / 2.0}] [expr {$centre + $bus / 2.0}]
+                }
+            } else {
+                prim::paint_rect m3 $inner_left [expr {$centre - $bus / 2.0}] $inner_right [expr {$centre + $bus / 2.0}]
+            }
         }
         prim::paint_rect m3 $ring_left [expr {$bottom + $band_bottom}] $ring_right [expr {$bottom + $band_top}]
         foreach x [list [expr {$ring_left + $ring_width / 2.0}] [expr {$ring_right - $ring_width / 2.0}]] {
@@ -419,50 +462,73 @@ proc prim::mirror_array_draw {parameters} {
             prim::paint_rect m2 [expr {$llx - $via_inset}] [expr {$bottom + $band_bottom}] \
                 [expr {$urx + $via_inset}] [expr {$bottom + $band_top}]
             foreach cut {via1 via2} {
-                prim::paint_rect $cut $llx [expr {$bottom + $band_bottom + $via_inset}] \
-                    $urx [expr {$bottom + $band_top - $via_inset}]
+                prim::paint_rect $cut $llx [expr {$bottom + $band_bottom}] $urx [expr {$bottom + $band_top}]
             }
         }
     }
 
-    # rail: a via stack on every column edge of every row up to a TopMetal1 stripe,
-    # TopMetal2 down every column and a TopMetal2 bar along the top
+    # rail of an edge mesh: Metal4 straps over the two ring columns, a via3 row on the band of
+    # every row and a Metal4 bar along the top; it carries no more than a mirror input's current
     set ring_top [expr {$height + $ring_clear + $ring_width}]
     set bar_bottom [expr {$ring_top + $top_bar_gap}]
-    set bar_top [expr {$bar_bottom + $top_bar}]
-    for {set row 0} {$row < $rows} {incr row} {
-        set bottom [lindex $row_bottoms $row]
-        set pad_bottom [expr {$bottom + $band_bottom}]
-        set pad_top [expr {$bottom + $band_top}]
-        for {set edge 0} {$edge <= $columns + 2} {incr edge} {
-            set x [expr {$edge * $pitch}]
-            set llx [expr {$x - $stack_pad / 2.0}]
-            set urx [expr {$x + $stack_pad / 2.0}]
-            prim::paint_rect m4 $llx $pad_bottom $urx $pad_top
-            prim::paint_rect m5 $llx $pad_bottom $urx $pad_top
-            prim::paint_rect via3 [expr {$llx + $via_inset}] [expr {$pad_bottom + $via_inset}] \
-                [expr {$urx - $via_inset}] [expr {$pad_top - $via_inset}]
-            prim::paint_rect via4 [expr {$llx + $via_inset}] [expr {$pad_bottom + $via_inset}] \
-                [expr {$urx - $via_inset}] [expr {$pad_top - $via_inset}]
-            set middle [expr {($pad_bottom + $pad_top) / 2.0}]
-            prim::paint_rect v5 [expr {$x - $top_via / 2.0}] [expr {$middle - ($band - 2 * $via_inset) / 2.0}] \
-                [expr {$x + $top_via / 2.0}] [expr {$middle + ($band - 2 * $via_inset) / 2.0}]
+    if {[dict get $parameters mesh] eq "edge"} {
+        set bar_top [expr {$bar_bottom + $edge_bar}]
+        set bar_layer m4
+        set straps [list [list $ring_left [expr {$pitch - $spine_clear}]] \
+            [list [expr {$width - $pitch + $spine_clear}] $ring_right]]
+        foreach strap $straps {
+            lassign $strap llx urx
+            prim::paint_rect m4 $llx [expr {[lindex $row_bottoms end] + $band_bottom}] $urx $bar_top
+            for {set row 0} {$row < $rows} {incr row} {
+                set bottom [lindex $row_bottoms $row]
+                prim::paint_rect via3 [expr {$llx + $via_inset}] [expr {$bottom + $band_bottom}] \
+                    [expr {$urx - $via_inset}] [expr {$bottom + $band_top}]
+            }
         }
-        prim::paint_rect m6 [expr {-$stack_pad}] [expr {$bottom + $top1_space / 2.0}] \
-            [expr {$width + $stack_pad}] [expr {$bottom + $stack_height - $top1_space / 2.0}]
-        for {set column 0} {$column < $columns + 2} {incr column} {
-            set x [expr {($column + 0.5) * $pitch}]
-            set y [expr {$bottom + $stack_height / 2.0}]
-            prim::paint_rect v6 [expr {$x - $top_via2 / 2.0}] [expr {$y - $top_via2 / 2.0}] \
-                [expr {$x + $top_via2 / 2.0}] [expr {$y + $top_via2 / 2.0}]
+        prim::paint_rect m4 $ring_left $bar_bottom $ring_right $bar_top
+    } else {
+        set bar_layer m7
+        # rail: a via stack on every column edge of every row up to a TopMetal1 plate, and
+        # TopMetal2 down the outer columns on both sides from a TopMetal2 bar along the top.
+        # Rows meet only in those two stripes: stripes over inner columns as well made one mesh
+        # of the rail, whose extracted network ties every source to every other
+        set feed [expr {max($feed_columns, int(ceil(($top2_width + $top2_space) / $pitch - 1e-9)))}]
+        if {2 * $feed > $columns + 2} {
+            error "mirror_array: the two rail stripes of $feed columns each do not fit [expr {$columns + 2}] columns"
         }
+        set stripes [list [list 0 $feed] [list [expr {$columns + 2 - $feed}] [expr {$columns + 2}]]]
+        set bar_top [expr {$bar_bottom + $top_bar}]
+        for {set row 0} {$row < $rows} {incr row} {
+            set bottom [lindex $row_bottoms $row]
+            set pad_bottom [expr {$bottom + $band_bottom}]
+            set pad_top [expr {$bottom + $band_top}]
+            for {set edge 0} {$edge <= $columns + 2} {incr edge} {
+                set x [expr {$edge * $pitch}]
+                set llx [expr {$x - $stack_pad / 2.0}]
+                set urx [expr {$x + $stack_pad / 2.0}]
+                prim::paint_rect m4 $llx $pad_bottom $urx $pad_top
+                prim::paint_rect m5 $llx $pad_bottom $urx $pad_top
+                foreach cut {via3 via4} {
+                    prim::paint_rect $cut [expr {$llx + $via_inset}] $pad_bottom [expr {$urx - $via_inset}] $pad_top
+                }
+                prim::paint_rect v5 [expr {$x - $top_via / 2.0}] $pad_bottom [expr {$x + $top_via / 2.0}] $pad_top
+            }
+            prim::paint_rect m6 [expr {-$stack_pad}] [expr {$bottom + $top1_space / 2.0}] \
+                [expr {$width + $stack_pad}] [expr {$bottom + $stack_height - $top1_space / 2.0}]
+            foreach stripe $stripes {
+                lassign $stripe first last
+                prim::paint_rect v6 [expr {$first * $pitch + $top2_space / 2.0 + $top_via2 / 2.0}] $pad_bottom \
+                    [expr {$last * $pitch - $top2_space / 2.0 - $top_via2 / 2.0}] $pad_top
+            }
+        }
+        set stripes_bottom [expr {[lindex $row_bottoms end] + $top1_space / 2.0}]
+        foreach stripe $stripes {
+            lassign $stripe first last
+            prim::paint_rect m7 [expr {$first * $pitch + $top2_space / 2.0}] $stripes_bottom \
+                [expr {$last * $pitch - $top2_space / 2.0}] $bar_top
+        }
+        prim::paint_rect m7 0 $bar_bottom $width $bar_top
     }
-    set stripes_bottom [expr {[lindex $row_bottoms end] + $top1_space / 2.0}]
-    for {set column 0} {$column < $columns + 2} {incr column} {
-        prim::paint_rect m7 [expr {$column * $pitch + $top2_space / 2.0}] $stripes_bottom \
-            [expr {($column + 1) * $pitch - $top2_space / 2.0}] $bar_top
-    }
-    prim::paint_rect m7 0 $bar_bottom $width $bar_top
 
     # spines down to the bottom edge, the wide ones joined by a Metal5 bar each
     set ring_bottom [expr {-$ring_clear - $ring_width}]
@@ -482,8 +548,8 @@ proc prim::mirror_array_draw {parameters} {
                 set upper [expr {max($upper, $centre + $bus / 2.0)}]
                 foreach place $places {
                     lassign $place llx urx
-                    prim::paint_rect via3 [expr {$llx + $via_inset}] [expr {$centre - $via / 2.0}] \
-                        [expr {$urx - $via_inset}] [expr {$centre + $via / 2.0}]
+                    prim::paint_rect via3 [expr {$llx + $via_inset}] [expr {$centre - $bus / 2.0}] \
+                        [expr {$urx - $via_inset}] [expr {$centre + $bus / 2.0}]
                 }
             }
         }
@@ -498,8 +564,7 @@ proc prim::mirror_array_draw {parameters} {
             prim::paint_rect m5 $first $lly $last $ury
             foreach place $places {
                 lassign $place llx urx
-                prim::paint_rect via4 [expr {$llx + $via_inset}] [expr {$lly + $via_inset}] \
-                    [expr {$urx - $via_inset}] [expr {$ury - $via_inset}]
+                prim::paint_rect via4 [expr {$llx + $via_inset}] $lly [expr {$urx - $via_inset}] $ury
             }
             set middle [expr {($first + $last) / 2.0}]
             dict set labels $net [list m5 [expr {$middle - $label / 2.0}] $lly [expr {$middle + $label / 2.0}] $ury]
@@ -515,18 +580,20 @@ proc prim::mirror_array_draw {parameters} {
     }
 
     # ports, the rail on the middle of the top bar; internal nets get plain labels
-    set middle [expr {$width / 2.0}]
-    prim::port_label $rail m7 [expr {$middle - $label}] $bar_bottom [expr {$middle + $label}] $bar_top 1
-    set index 2
-    foreach net [lsort -dictionary [dict keys $labels]] {
-        lassign [dict get $labels $net] layer llx lly urx ury
-        if {$net in [dict get $parameters internal]} {
-            prim::paint_rect $layer $llx $lly $urx $ury
-            box values {*}[lmap value [list $llx $lly $urx $ury] {format %sum [prim::snap $value]}]
-            label $net c $layer
-        } else {
-            prim::port_label $net $layer $llx $lly $urx $ury $index
-            incr index
+    if {[dict get $parameters labels]} {
+        set middle [expr {$width / 2.0}]
+        prim::port_label $rail $bar_layer [expr {$middle - $label}] $bar_bottom [expr {$middle + $label}] $bar_top 1
+        set index 2
+        foreach net [lsort -dictionary [dict keys $labels]] {
+            lassign [dict get $labels $net] layer llx lly urx ury
+            if {$net in [dict get $parameters internal]} {
+                prim::paint_rect $layer $llx $lly $urx $ury
+                box values {*}[lmap value [list $llx $lly $urx $ury] {format %sum [prim::snap $value]}]
+                label $net c $layer
+            } else {
+                prim::port_label $net $layer $llx $lly $urx $ury $index
+                incr index
+            }
         }
     }
 

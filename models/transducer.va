@@ -15,8 +15,11 @@ module transducer(p, n);
     (* desc = "dissipated power", units = "W" *) real power;
 
     analog begin
+        // the resistance stays at r0 / 2 or above: without that floor the wire has a second
+        // DC solution with a negative resistance and negative power, which Newton reached on
+        // the extracted bank at ff_cold and ss_cold (a cold current of -13 mA)
         rise = Temp(t);
-        resistance = r0 * (1 + alpha * rise);
+        resistance = r0 * max(1 + alpha * rise, 0.5);
         I(p, n) <+ V(p, n) / resistance;
 
         // heat balance of the wire, referred to ambient

@@ -7,7 +7,7 @@ if {![info exists env(PYTHON_EXE)]} {
     set env(PYTHON_EXE) /opt/eda/bin/python3
 }
 
-source lib/mirror_array.tcl
+source lib/bank.tcl
 source sizing/sizes.tcl
 
 set work build/tests/array.[pid]
@@ -247,6 +247,23 @@ test mirror_array_check-20 {an off-grid pitch is refused} -body {
     prim::mirror_array_check {pitch 10.005}
 } -returnCodes error -result "mirror_array: pitch = 10.005 is not a multiple of 0.01 um"
 
+test mirror_array_check-21 {a rail mesh other than top or edge is refused} -body {
+    prim::mirror_array_check {mesh grid}
+} -returnCodes error -result "mirror_array: mesh must be top or edge, not 'grid'"
+
+test mirror_array_check-22 {both rail meshes are accepted} -body {
+    list [dict get [prim::mirror_array_check {mesh top}] mesh] [dict get [prim::mirror_array_check {mesh edge}] mesh]
+} -result {top edge}
+
+test mirror_array_check-23 {labels other than 0 or 1 are refused} -body {
+    prim::mirror_array_check {labels yes}
+} -returnCodes error -result "mirror_array: labels must be 0 or 1, not 'yes'"
+
+test mirror_array_check-24 {the bank arrays take the top mesh for the units and the edge mesh for the nmos side} -body {
+    list [dict get [prim::mirror_array_check [prim::bank_unit_array $sizes]] mesh] \
+        [dict get [prim::mirror_array_check [prim::bank_nmos_array $sizes]] mesh]
+} -result {top edge}
+
 proc plan_of {parameters} {
     return [prim::mirror_array_plan [prim::mirror_array_check $parameters]]
 }
@@ -282,6 +299,177 @@ test mirror_array_plan-4 {more nets than a row holds are refused} -body {
     plan_of [list cell {type nmos w 6 l 0.5 lc 0.5 fingers 2 cascode_fingers 2 cascodes 0} nets $nets]
 } -returnCodes error -match glob -result "mirror_array: 4 nets need buses, and a row holds *"
 
+# series cell generator
+
+proc series_nets {args} {
+    set nets [dict create A {s vss g gate x - d gate} B {s vss g gate x - d out}]
+    foreach {device port net} $args {
+        dict set nets $device $port $net
+    }
+    return $nets
+}
+
+proc series_array {args} {
+    return [dict merge [list generator series_cell cell {type nmos w 1 l 6.5} nets [series_nets]] $args]
+}
+
+# 1 um column plus 1.20 um on each side
+test mirror_array_generator-1 {series cells are accepted at a pitch of w + 2.40 um} -body {
+    set checked [prim::mirror_array_check [series_array]]
+    list [dict get $checked generator] [dict get $checked cell] [dict get $checked pitch] [dict get $checked rail]
+} -result {series_cell {type nmos w 1 l 6.5 labels 0} 3.4 vss}
+
+test mirror_array_generator-2 {an unknown generator is refused} -body {
+    prim::mirror_array_check [series_array generator tile_cell]
+} -returnCodes error -result "mirror_array: generator must be unit_cell or series_cell, not 'tile_cell'"
+
+test mirror_array_generator-3 {the unit cell stays the default generator} -body {
+    dict get [prim::mirror_array_check {}] generator
+} -result unit_cell
+
+test mirror_array_generator-4 {unit cell parameters under the series generator are refused} -body {
+    prim::mirror_array_check {generator series_cell nets {A {s vss g gate x - d gate} B {s vss g gate x - d out}}}
+} -returnCodes error -result "series_cell: unknown parameter 'lc'"
+
+test mirror_array_generator-5 {the cell is checked as a series cell} -body {
+    prim::mirror_array_check [series_array cell {type nmos w 0.99 l 6.5}]
+} -returnCodes error -result "series_cell: w = 0.99 is below 1.00 um, which two metal2 straps need"
+
+test mirror_array_generator-6 {series cells have the ports s g x d} -body {
+    prim::mirror_array_ports [prim::mirror_array_check [series_array]]
+} -result {s g x d}
+
+test mirror_array_generator-7 {a unit cell port on a series cell is refused} -body {
+    prim::mirror_array_check [series_array nets [series_nets A ga gate]]
+} -returnCodes error -result "mirror_array: device A has no port 'ga' (ports: s g x d)"
+
+test mirror_array_generator-8 {a series cell without a net for x is refused} -body {
+    prim::mirror_array_check [series_array nets {A {s vss g gate d gate} B {s vss g gate x - d out}}]
+} -returnCodes error -result "mirror_array: port x of device A has no net"
+
+test mirror_array_generator-9 {a pitch 0.01 um below the series cell is refused} -body {
+    prim::mirror_array_check [series_array pitch 3.39]
+} -returnCodes error -result "mirror_array: pitch '3.39' is below the widest cell, 3.40 um"
+
+# the wider of 1.5 and 1.2 um sets the pitch to 1.5 + 2.40 um
+test mirror_array_generator-10 {the wider series device sets the pitch when it comes first} -body {
+    dict get [prim::mirror_array_check [series_array widths {A 1.5 B 1.2}]] pitch
+} -result 3.9
+
+test mirror_array_generator-11 {the wider series device sets the pitch when it comes second} -body {
+    dict get [prim::mirror_array_check [series_array widths {A 1.2 B 1.5}]] pitch
+} -result 3.9
+
+# open inner nodes and net names
+
+test mirror_array_open-1 {an open x is accepted on a cascoded unit cell} -body {
+    set cell {type nmos w 6 l 2 lc 0.5 fingers 2 cascode_fingers 2 cascodes 1}
+    set nets {A {s vss g gate x - ga bias da gate} B {s vss g gate x - ga bias da out}}
+    dict get [prim::mirror_array_check [list cell $cell nets $nets]] nets A x
+} -result -
+
+test mirror_array_open-2 {an open d is refused} -body {
+    prim::mirror_array_check [series_array nets [series_nets B d -]]
+} -returnCodes error -result "mirror_array: only the inner node x may be left open, not d of B"
+
+test mirror_array_open-3 {an open g is refused} -body {
+    prim::mirror_array_check [series_array nets [series_nets A g -]]
+} -returnCodes error -result "mirror_array: only the inner node x may be left open, not g of A"
+
+test mirror_array_open-4 {an open s is refused} -body {
+    prim::mirror_array_check [series_array nets [series_nets A s -]]
+} -returnCodes error -result "mirror_array: only the inner node x may be left open, not s of A"
+
+test mirror_array_open-5 {a double dash is no open pin and no net name} -body {
+    prim::mirror_array_check [series_array nets [series_nets A x --]]
+} -returnCodes error -result "mirror_array: net '--' of A x is not a plain label name"
+
+test mirror_array_open-6 {a net name with a space is refused} -body {
+    prim::mirror_array_check [series_array nets [series_nets B d {out put}]]
+} -returnCodes error -result "mirror_array: net 'out put' of B d is not a plain label name"
+
+test mirror_array_open-7 {a net name that starts with a digit is refused} -body {
+    prim::mirror_array_check [series_array nets [series_nets B d 1out]]
+} -returnCodes error -result "mirror_array: net '1out' of B d is not a plain label name"
+
+test mirror_array_open-8 {an open pin cannot be an internal net} -body {
+    prim::mirror_array_check [series_array internal -]
+} -returnCodes error -result "mirror_array: internal net '-' is no net of a device, or is the rail"
+
+test mirror_array_open-9 {an open pin gets no bus and no spine} -body {
+    set plan [plan_of [series_array]]
+    list [lsort [dict keys [dict get $plan buses]]] [lsort [dict keys [dict get $plan spines]]]
+} -result {{gate out} {gate out}}
+
+# the nmos array of the bank
+
+proc nmos_pattern {sizes} {
+    return [dict get [prim::bank_nmos_array $sizes] pattern]
+}
+
+# 200 + 168 + 63 = 431 cells on 15 x 29 = 435 positions
+test bank_nmos_array-1 {the pattern holds every cell of sizing/sizes.tcl} -body {
+    set expected [dict create diode [dict get $sizes input_units] sink [dict get $sizes sink_units]]
+    for {set bit 0} {$bit < [dict get $sizes trim_bits]} {incr bit} {
+        dict set expected b$bit [expr {2 ** $bit}]
+    }
+    set total [tcl::mathop::+ {*}[dict values $expected]]
+    dict set expected - [expr {15 * 29 - $total}]
+    set counts [counts_of [nmos_pattern $sizes]]
+    list [expr {$counts eq [lsort -stride 2 $expected]}] $counts
+} -result {1 {- 4 b0 1 b1 2 b2 4 b3 8 b4 16 b5 32 diode 200 sink 168}}
+
+test bank_nmos_array-2 {the unit of bit 0 takes the centre and the spares the corners} -body {
+    set pattern [nmos_pattern $sizes]
+    list [llength $pattern] [llength [lindex $pattern 0]] [lindex $pattern 7 14] \
+        [lindex $pattern 0 0] [lindex $pattern 0 28] [lindex $pattern 14 0] [lindex $pattern 14 28]
+} -result {15 29 b0 - - - -}
+
+test bank_nmos_array-3 {the pattern is point-symmetric with every centroid on the centre} -body {
+    set pattern [nmos_pattern $sizes]
+    set centroids [prim::pattern_check $pattern 1e-9]
+    list [point_symmetric $pattern] [lsort [dict keys $centroids]]
+} -result {1 {b0 b1 b2 b3 b4 b5 diode sink}}
+
+test bank_nmos_array-4 {the parameters pass the check as series cells of the trim unit} -body {
+    set checked [prim::mirror_array_check [prim::bank_nmos_array $sizes]]
+    list [dict get $checked generator] [dict get $checked cell] [dict get $checked pitch] [dict get $checked rail]
+} -result {series_cell {type nmos w 1 l 6.5 labels 0} 3.4 vss}
+
+test bank_nmos_array-5 {the trim units leave x open and the diode and sink join theirs} -body {
+    set nets [dict get [prim::bank_nmos_array $sizes] nets]
+    list [dict get $nets diode] [dict get $nets sink] [dict get $nets b0] [dict get $nets b5]
+} -result {{s vss g iref x diode_x d iref} {s vss g iref x sink_x d line} {s vss g iref x - d d0} {s vss g iref x - d d5}}
+
+test bank_nmos_array-6 {the plan gives buses and spines to the drains, the gate line and the joined nodes only} -body {
+    set plan [plan_of [prim::bank_nmos_array $sizes]]
+    list [lsort -dictionary [dict keys [dict get $plan buses]]] [lsort -dictionary [dict keys [dict get $plan spines]]] \
+        [dict get $plan rows] [dict get $plan columns]
+} -result {{d0 d1 d2 d3 d4 d5 diode_x iref line sink_x} {d0 d1 d2 d3 d4 d5 diode_x iref line sink_x} 15 29}
+
+# buses of 0.40 um at a 0.70 um step between the reach 1.46 to 16.02 um less 0.10 um
+# and the rail band of 2 um about 8.74 um less 0.30 um
+test bank_nmos_array-7 {the ten buses lie inside the pin reach, clear of the band and of each other} -body {
+    set plan [plan_of [prim::bank_nmos_array $sizes]]
+    lassign [dict get $plan band_span] low high
+    set centres [lsort -real [dict values [dict get $plan buses]]]
+    set faults {}
+    foreach centre $centres {
+        if {$centre - 0.2 < 1.56 - 1e-9 || $centre + 0.2 > 15.92 + 1e-9} {
+            lappend faults "outside the reach at $centre"
+        }
+        if {$centre + 0.2 > $low - 0.3 + 1e-9 && $centre - 0.2 < $high + 0.3 - 1e-9} {
+            lappend faults "in the band at $centre"
+        }
+    }
+    foreach lower [lrange $centres 0 end-1] upper [lrange $centres 1 end] {
+        if {$upper - $lower < 0.7 - 1e-9} {
+            lappend faults "$lower and $upper closer than 0.70 um"
+        }
+    }
+    list [llength $centres] [format %.2f $low] [format %.2f $high] $faults
+} -result {10 7.74 9.74 {}}
+
 # built arrays
 
 proc magic_script {path} {
@@ -299,10 +487,10 @@ proc gates {gds} {
 }
 
 test built-1 {the arrays and their netlists build} -body {
-    exec make -s build/gds/mirror_array.gds build/gds/unit_array.gds \
-        build/netlist/mirror_array.spice build/netlist/unit_array.spice 2>@1
-    foreach path {build/gds/mirror_array.gds build/gds/unit_array.gds build/netlist/mirror_array.spice \
-            build/netlist/unit_array.spice} {
+    exec make -s build/gds/mirror_array.gds build/gds/unit_array.gds build/gds/nmos_array.gds \
+        build/netlist/mirror_array.spice build/netlist/unit_array.spice build/netlist/nmos_array.spice 2>@1
+    foreach path {build/gds/mirror_array.gds build/gds/unit_array.gds build/gds/nmos_array.gds \
+            build/netlist/mirror_array.spice build/netlist/unit_array.spice build/netlist/nmos_array.spice} {
         if {![file isfile $path] || [file size $path] == 0} {
             error "$path is missing or empty"
         }
@@ -350,6 +538,194 @@ test built-3 {a wider device moves no other cell} -body {
     # 4 cells and 2 ring columns of 4 fingers and 2 ring rows of 6 fingers; B holds 8
     list [llength $nominal] $same $wider
 } -result {36 28 8}
+
+# exit code and stdout of check/rings.py
+proc rings {args} {
+    set code [catch {exec $::env(PYTHON_EXE) check/rings.py {*}$args 2>@1} output options]
+    if {!$code} {
+        return [list 0 $output]
+    }
+    lassign [dict get $options -errorcode] kind process status
+    if {$kind ne "CHILDSTATUS"} {
+        error $output
+    }
+    regsub {\n?child process exited abnormally$} $output {} output
+    return [list $status $output]
+}
+
+# 431 active cells, and 96 dummies from the 92 ring positions of 17 x 31 less 15 x 29
+# and the 4 spares
+test built-4 {the built nmos array has full dummy rings and a closed guard ring} -body {
+    if {![file isfile build/gds/nmos_array.gds]} {
+        error "build/gds/nmos_array.gds is missing"
+    }
+    rings --arrays 1 --rings 1 build/gds/nmos_array.gds
+} -result {0 {nmos_array pass: 1 mirror array (431 active, 96 dummy cells) with full dummy rings, 1 closed guard ring}}
+
+# TopMetal2 stripe spans of a small array drawn in Magic, at half its height
+proc stripes {name parameters} {
+    set folder $::work/stripes
+    file mkdir $folder
+    write_file $folder/$name.tcl [join [list \
+        "crashbackups stop" "source lib/mirror_array.tcl" "drc off" "load $name" \
+        "set drawn \[prim::mirror_array_draw {$parameters}\]" \
+        "puts \"height \[dict get \$drawn height\]\"" \
+        "gds write $folder/$name.gds" "quit -noprompt"] \n]\n
+    set log [magic_script $folder/$name.tcl]
+    if {![regexp -line {^height ([0-9.]+)$} $log -> height]} {
+        error "no height in the Magic log of $name"
+    }
+    set output [exec $::env(PYTHON_EXE) tests/cases/top_stripes.py $folder/$name.gds [expr {$height / 2.0}]]
+    return [split [string trim $output] \n]
+}
+
+proc top_stripes {args} {
+    set code [catch {exec $::env(PYTHON_EXE) tests/cases/top_stripes.py {*}$args 2>@1} output options]
+    if {!$code} {
+        return [list 0 $output]
+    }
+    lassign [dict get $options -errorcode] kind process status
+    if {$kind ne "CHILDSTATUS"} {
+        error $output
+    }
+    regsub {\n?child process exited abnormally$} $output {} output
+    return [list $status [lindex [split [string trim $output] \n] end]]
+}
+
+proc five_series {pitch} {
+    set nets [dict create A {s vss g gate x - d gate} B {s vss g gate x - d out} C {s vss g gate x - d trim}]
+    return [list generator series_cell cell {type nmos w 1 l 6.5} pattern {{A B C B A}} nets $nets pitch $pitch]
+}
+
+# a stripe spans whole columns less top2_space 2.00 um, two columns on each side, or more
+# where two are narrower than top2_width + top2_space = 4.00 um. The ring makes 7 columns.
+test built-5 {series cells at a pitch of 3.4 um take a rail stripe over the two outer columns on each side} -body {
+    stripes series_340 [five_series 3.4]
+} -result {{1.000 5.800} {18.000 22.800}}
+
+test built-6 {at a pitch of 3.99 um the side stripes span two columns} -body {
+    stripes series_399 [five_series 3.99]
+} -result {{1.000 6.980} {20.950 26.930}}
+
+test built-7 {at a pitch of 4.00 um the side stripes still span two columns} -body {
+    stripes series_400 [five_series 4.0]
+} -result {{1.000 7.000} {21.000 27.000}}
+
+test built-8 {unit cells at the unit array pitch of 14.4 um take side stripes of two columns} -body {
+    stripes unit_1440 {pitch 14.4}
+} -result {{1.000 27.800} {58.600 85.400}}
+
+test built-8a {side stripes that do not fit the columns are refused} -body {
+    set folder $::work/stripes
+    file mkdir $folder
+    write_file $folder/narrow.tcl [join [list \
+        "crashbackups stop" "source lib/mirror_array.tcl" "drc off" "load narrow" \
+        "if {\[catch {prim::mirror_array_draw {pattern {{A}} nets {A {s vss g gate d gate}}}} message\]} {puts \"refused \$message\"}" \
+        "quit -noprompt"] \n]\n
+    regexp -line -inline {^refused .*$} [magic_script $folder/narrow.tcl]
+} -result {{refused mirror_array: the two rail stripes of 2 columns each do not fit 3 columns}}
+
+test built-9 {the stripe reader fails on a missing GDS} -body {
+    top_stripes $work/stripes/none.gds 1
+} -result [list 1 "top_stripes: $work/stripes/none.gds is missing"]
+
+test built-10 {the stripe reader fails on a file that is no GDS} -body {
+    write_file $work/stripes/garbled.gds "not a stream file\n"
+    top_stripes $work/stripes/garbled.gds 1
+} -match glob -result {1 {RuntimeError: Stream has unknown format*}}
+
+test built-11 {the stripe reader fails on a GDS without TopMetal2} -body {
+    exec make -s build/gds/guard_ring.gds 2>@1
+    top_stripes build/gds/guard_ring.gds 1
+} -result {1 {top_stripes: build/gds/guard_ring.gds has no TopMetal2 layer}}
+
+test built-12 {the stripe reader fails where no stripe crosses} -body {
+    top_stripes $work/stripes/series_340.gds -100
+} -result {1 {top_stripes: no TopMetal2 at y = -100.0 um}}
+
+# stack instances of an extracted array as {d g x s}, an x inside its own cell shown as open
+proc stack_nets {spice} {
+    set subckts {}
+    set current ""
+    foreach line [split [read_file $spice] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [lindex $words 0] {
+            .subckt {
+                set current [lindex $words 1]
+                dict set subckts $current [dict create ports [lrange $words 2 end] lines {}]
+            }
+            .ends {set current ""}
+            X* {
+                if {$current eq ""} {
+                    error "instance outside a subcircuit: $line"
+                }
+                dict with subckts $current {
+                    lappend lines $words
+                }
+            }
+        }
+    }
+
+    # the two devices of the stack share x, and their other channel ends are s (also the body) and d
+    set stacks [lsearch -all -inline -glob [dict keys $subckts] *_stack0]
+    if {[llength $stacks] != 1} {
+        error "[llength $stacks] stack subcircuits in $spice"
+    }
+    set stack [lindex $stacks 0]
+    set devices [dict get $subckts $stack lines]
+    if {[llength $devices] != 2} {
+        error "the stack holds [llength $devices] devices"
+    }
+    lassign $devices first second
+    set body [lindex $first 4]
+    set gate [lindex $first 2]
+    set ends [concat [lmap index {1 3} {lindex $first $index}] [lmap index {1 3} {lindex $second $index}]]
+    set inner {}
+    foreach node $ends {
+        if {[llength [lsearch -all -exact $ends $node]] == 2} {
+            set inner $node
+        }
+    }
+    set outer [lsearch -all -inline -not -exact $ends $inner]
+    set drain [lsearch -all -inline -not -exact $outer $body]
+    if {$inner eq "" || [llength $outer] != 2 || [llength $drain] != 1} {
+        error "the stack devices are not two in series from the body: $devices"
+    }
+    set roles [dict create $drain d $gate g $inner x $body s]
+    set ports [dict get $subckts $stack ports]
+
+    set found {}
+    dict for {name subckt} $subckts {
+        foreach words [dict get $subckt lines] {
+            if {[lindex $words end] ne $stack} {
+                continue
+            }
+            set nets {}
+            foreach port $ports node [lrange $words 1 end-1] {
+                dict set nets [dict get $roles $port] [expr {[string first / $node] >= 0 ? "open" : $node}]
+            }
+            lappend found [list [dict get $nets d] [dict get $nets g] [dict get $nets x] [dict get $nets s]]
+        }
+    }
+    return [lsort $found]
+}
+
+# A and C leave x open, B brings it out as xb; the ring columns are all on the rail
+test built-13 {an extracted series array leaves open x pins unconnected} -body {
+    set folder [file normalize $work/open]
+    file mkdir $folder
+    set nets {A {s vss g gate x - d gate} B {s vss g gate x xb d out} C {s vss g gate x - d trim}}
+    set parameters [list generator series_cell cell {type nmos w 1 l 6.5} pattern {{A B C B A}} nets $nets pitch 3.4]
+    write_file $folder/open.tcl [join [list \
+        "crashbackups stop" "source lib/mirror_array.tcl" "drc off" "load open" \
+        "prim::mirror_array_draw {$parameters}" \
+        "cd $folder" "extract all" "ext2spice lvs" "ext2spice -o open.spice" "quit -noprompt"] \n]\n
+    magic_script $folder/open.tcl
+    if {![file isfile $folder/open.spice]} {
+        error "no extracted netlist in $folder"
+    }
+    stack_nets $folder/open.spice
+} -result {{gate gate open vss} {gate gate open vss} {out gate xb vss} {out gate xb vss} {trim gate open vss} {vss vss vss vss} {vss vss vss vss}}
 
 # the folder stays for a look after a failure
 if {$::tcltest::numTests(Failed) == 0} {

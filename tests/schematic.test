@@ -258,10 +258,10 @@ proc schematic::compare {sizes netlist} {
     return $differences
 }
 
-# trim units of the bank counted by drain net, m included
-proc schematic::trim_drains {subckts} {
+# trim units of the bank or another top counted by drain net, m included
+proc schematic::trim_drains {subckts {top bank}} {
     set counts [dict create]
-    foreach element [dict get $subckts bank elements] {
+    foreach element [dict get $subckts $top elements] {
         if {[dict get $element cell] ne "trim_unit"} {
             continue
         }
@@ -314,8 +314,11 @@ proc planted {name args} {
 }
 
 # a copy with edits {DEVICE FROM TO} each made in the one line of that instance
-proc planted_lines {name edits} {
-    set lines [split [read_file $::netlist_path] \n]
+proc planted_lines {name edits {source ""}} {
+    if {$source eq ""} {
+        set source $::netlist_path
+    }
+    set lines [split [read_file $source] \n]
     foreach edit $edits {
         lassign $edit device from to
         set found [lsearch -all -exact [lmap line $lines {lindex [split $line] 0}] $device]
@@ -477,5 +480,83 @@ test schematic-ideal {the bank and its cells hold no ideal element} -body {
 test schematic-ideal-found {a resistor in the bank and a source in a cell are found} -body {
     schematic::ideal [schematic::read_netlist $cases/ideal.spice] bank
 } -result {{bank: R1 line vss 1k} {driver: Vprobe out probe 0}}
+
+
+# the nmos array: input diode, main sink and trim dac of the bank on their own
+
+set array_path build/netlist/nmos_array.spice
+set array_roles {input_diode main_sink trim_unit}
+
+proc schematic::array_sizes {path} {
+    return [schematic::group [schematic::flatten [schematic::read_netlist $path] nmos_array]]
+}
+
+proc array_check {path sizes} {
+    return [schematic::compare [dict filter $sizes script {role values} {expr {$role in $::array_roles}}] \
+        [schematic::array_sizes $path]]
+}
+
+test schematic-array-built {the nmos array netlist builds} -body {
+    exec make -s $array_path 2>@1
+    if {![file isfile $array_path] || [file size $array_path] == 0} {
+        error "$array_path is missing or empty"
+    }
+} -result {}
+
+test schematic-array-missing {a missing nmos array netlist fails} -body {
+    array_check $work/none.spice $hand_sizes
+} -returnCodes error -match glob -result "*no netlist at $work/none.spice*"
+
+test schematic-array-no-subckt {a netlist without the nmos array subcircuit fails} -body {
+    array_check $netlist_path $hand_sizes
+} -returnCodes error -result "schematic: no subcircuit nmos_array"
+
+test schematic-array-sizes {the nmos array has the sizes and counts the sizing script prints} -body {
+    array_check $array_path [schematic::read_sizes [sizing_devices]]
+} -result {}
+
+# 200 and 168 units of two series devices, and 63 trim units of two devices
+test schematic-array-hand-counts {the nmos array matches sizes counted by hand} -body {
+    list [array_check $array_path $hand_sizes] [schematic::array_sizes $array_path]
+} -result {{} {input_diode {nmos 1.0 6.5 400} main_sink {nmos 1.0 6.5 336} trim_unit {nmos 1.0 6.5 126}}}
+
+test schematic-array-bits {dac bit k of the nmos array holds 2^k trim units with drains on dk} -body {
+    lsort -stride 2 [schematic::trim_drains [schematic::read_netlist $array_path] nmos_array]
+} -result {d0 1 d1 2 d2 4 d3 8 d4 16 d5 32}
+
+test schematic-array-series {the diode and the sink are two devices in series through their own inner nodes} -body {
+    set nodes {}
+    foreach element [dict get [schematic::read_netlist $array_path] nmos_array elements] {
+        if {[string match XM* [dict get $element name]]} {
+            lappend nodes [dict get $element name] [dict get $element nodes]
+        }
+    }
+    set nodes
+} -result {XMdiode1 {iref iref diode_x vss} XMdiode2 {diode_x iref vss vss} XMsink1 {line iref sink_x vss} XMsink2 {sink_x iref vss vss}}
+
+test schematic-array-ports {the nmos array ports are those of its symbol} -body {
+    dict get [schematic::read_netlist $array_path] nmos_array ports
+} -result {iref line d0 d1 d2 d3 d4 d5 vss}
+
+test schematic-array-ideal {the nmos array and its cells hold no ideal element} -body {
+    schematic::ideal [schematic::read_netlist $array_path] nmos_array
+} -result {}
+
+test schematic-array-count-over {one more sink unit fails the count} -body {
+    array_check [planted_lines array_count_over {{XMsink2 m=168 m=169}} $array_path] $hand_sizes
+} -result {{main_sink: count 336 in the sizes, 337 in the netlist}}
+
+test schematic-array-count-under {one unit fewer in both diode devices fails the count} -body {
+    array_check [planted_lines array_count_under {{XMdiode1 m=200 m=199} {XMdiode2 m=200 m=199}} $array_path] $hand_sizes
+} -result {{input_diode: count 400 in the sizes, 398 in the netlist}}
+
+test schematic-array-trim-missing {one trim unit fewer fails the count and the bit} -body {
+    set path [planted_lines array_trim_missing {{xbit5[31] xbit5[31] {*}}} $array_path]
+    list [array_check $path $hand_sizes] [dict get [schematic::trim_drains [schematic::read_netlist $path] nmos_array] d5]
+} -result {{{trim_unit: count 126 in the sizes, 124 in the netlist}} 31}
+
+test schematic-array-length {a longer sink fails the comparison} -body {
+    array_check [planted_lines array_length {{XMsink1 l=6.5u l=6.6u} {XMsink2 l=6.5u l=6.6u}} $array_path] $hand_sizes
+} -result {{main_sink: l 6.5 in the sizes, 6.6 in the netlist}}
 
 cleanupTests

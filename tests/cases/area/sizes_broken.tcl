@@ -1,0 +1,2 @@
+set sizes [dict create
+dict set sizes units 6

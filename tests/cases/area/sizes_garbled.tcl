@@ -1,0 +1,2 @@
+source sizing/sizes.tcl
+dict set sizes stacks_per_unit forty

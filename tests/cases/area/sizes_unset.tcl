@@ -1,0 +1,1 @@
+set drawn [dict create units 6]

@@ -2,7 +2,7 @@
 
 The bank biases a pair of 110 Ω hot-wire transducers of a ratiometric thermal-conductivity CO2 readout on IHP SG13G2 at 1.2 V. Six equal cascoded PMOS unit sources deliver 0.5 mA to the cold output and 2.5 mA to the hot output. One unit feeds the cold output in each state, and the roles rotate over six states (dynamic element matching), so the averaged hot/cold ratio is exactly 5 whatever the mismatch of the units. The active cascode of a unit doubles as its steering switch, with its gate driven to vss, so no switch sits in series with the output. A 6-bit binary trim DAC of NMOS unit sinks works in the input of the PMOS mirror and scales both outputs together.
 
-The bank's schematic (`xschem/bank.sch`) holds the NMOS input mirror and trim DAC with its steering pairs, the cascoded PMOS reference, the six units and the inverters that drive their cascode gates. The layout is drawn by Magic Tcl generators of matched primitives (unit cell, guard ring, mirror array and matched pair), each with an xschem symbol and schematic. The PMOS side of the bank is drawn as the cell `unit_array`, six units of 40 stacks and the reference in a common-centroid array with a ring of dummies and an ntap guard ring. Later blocks of the readout (the capacitor array, choppers, integrator and comparator) reuse the primitives.
+The bank's schematic (`xschem/bank.sch`) holds the NMOS input mirror and trim DAC with its steering pairs, the cascoded PMOS reference, the six units and the inverters that drive their cascode gates. The layout is drawn by Magic Tcl generators of matched primitives (unit cell, series cell, guard ring, mirror array, matched pair and inverter), each with an xschem symbol and schematic. The bank's top cell (`layout/bank.tcl`) places the PMOS unit array (six units of 40 stacks and the reference in a common-centroid array with a ring of dummies and an ntap guard ring), the NMOS array (input diode, main sink and every trim unit in a common-centroid array with a ring of dummies and a ptap guard ring), and one row of cascode gate drivers and trim switches below a routing channel. Later blocks of the readout (the capacitor array, choppers, integrator and comparator) reuse the primitives.
 
 ## Getting started
 
@@ -27,6 +27,7 @@ Other targets:
 | `make lvs-taps` | the layout-versus-schematic stand-in for the stand-alone guard rings, which hold no device |
 | `make check-rings` | the layout check (`check/rings.py`): the dummy ring of every mirror array and the closure of every guard ring, in every built GDS |
 | `make offsets` | the offset of each unit of the extracted `unit_array` against the mean of the other five at tt (`OFFSETS_NETLIST` names another netlist) |
+| `make area` | where the area of the drawn bank goes: the arrays' cells, dummies and rings, the logic row and the routing |
 
 ## Tools
 
