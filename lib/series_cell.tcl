@@ -71,12 +71,7 @@ proc prim::series_cell_extent {parameters} {
 }
 
 proc prim::series_cell_reach {parameters} {
-    set rules [prim::unit_cell_rules]
-    dict with rules {}
-    set height [dict get [prim::series_cell_extent $parameters] height]
-    set column_bottom [expr {$well_tap + $tap + $tap_gap}]
-    return [list [expr {$column_bottom + ($sd - $sd_metal) / 2.0}] \
-        [expr {$height - $column_bottom - ($sd - $sd_metal) / 2.0}]]
+    return [prim::column_reach [dict get [prim::series_cell_extent $parameters] height]]
 }
 
 proc prim::series_cell_draw {parameters} {

@@ -160,9 +160,13 @@ proc prim::unit_cell_tracks {} {
 
 # metal2 reach shared by every port, from the top region row to the bottom one
 proc prim::unit_cell_reach {parameters} {
+    return [prim::column_reach [dict get [prim::unit_cell_extent $parameters] height]]
+}
+
+# reach of a column cell of the given height, tap strips at both ends
+proc prim::column_reach {height} {
     set rules [prim::unit_cell_rules]
     dict with rules {}
-    set height [dict get [prim::unit_cell_extent $parameters] height]
     set column_bottom [expr {$well_tap + $tap + $tap_gap}]
     return [list [expr {$column_bottom + ($sd - $sd_metal) / 2.0}] \
         [expr {$height - $column_bottom - ($sd - $sd_metal) / 2.0}]]
