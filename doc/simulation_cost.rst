@@ -113,20 +113,20 @@ The trim runs were stopped after 19 to 57 codes, so their means cover those code
    * - dc: 4 corners, and 40 samples each at tt, ss_hot and ff_cold
      - 124
      - 37,300
-   * - fullscale: 4 corners, 14 points a run as dc
+   * - fullscale: 4 corners, 14 points a run (measured, 379 s to 588 s a run)
      - 4
-     - 1,500
+     - 1,900
    * - trim: 4 corners, and 40 samples at tt
      - 44
      - 60,100
-   * - sweep: 4 corners, 12 points and 366 sweep steps a run (not measured, put at 10 minutes a run)
+   * - sweep: 4 corners, 12 points and 6 sweeps of 61 steps a run (measured, 922 s to 1,693 s a run)
      - 4
-     - 2,400
+     - 5,300
    * - total
      - 176
-     - 101,300
+     - 104,600
 
-The benches after extraction would take about 28 core-hours: 3 h 30 min on 8 cores and about 14 hours on 2, to which ``make test`` (about 5 minutes on 8 cores), signoff's DRC, LVS and extraction of eleven cells (about 6 minutes) and the four layout faults (74 s) are added. The whole CI would take about 3 h 45 min on 8 cores against 60 minutes, a factor of 3.8, and on 2 cores a factor of about 14. The budget does not close.
+The fullscale and sweep figures come from ``signoff sim`` of those benches at the four corners as well (2026-12-20). The benches after extraction would take about 29 core-hours: 3 h 40 min on 8 cores and about 14.5 hours on 2, to which ``make test`` (about 5 minutes on 8 cores), signoff's DRC, LVS and extraction of eleven cells (about 8 minutes in the fresh-clone run of ``.ci/run``) and the four layout faults (74 s) are added. The whole CI would take about 3 h 55 min on 8 cores against 60 minutes, a factor of 3.9, and on 2 cores a factor of about 15. The budget does not close.
 
 Where the time goes
 ~~~~~~~~~~~~~~~~~~~

@@ -224,7 +224,9 @@ The dc bench ran on the extracted bank at the four corners without mismatch (``s
      - -0.0012 (unit 6)
      - ±0.1
 
-The unit offsets at tt are -0.00026, +0.00054, +0.00052, +0.00065, -0.00032 and -0.00112 % for units 1 to 6, in the same order and within 0.0001 % of ``make offsets`` on the extracted unit array alone. ratio_agree_ppm rose from 0.05 ppm on the schematic to 1.4 to 1.9 ppm, still a fifth of its row. These runs left out the mismatch samples and the trim, fullscale and sweep benches, which ``signoff run`` judges.
+The unit offsets at tt are -0.00026, +0.00054, +0.00052, +0.00065, -0.00032 and -0.00112 % for units 1 to 6, in the same order and within 0.0001 % of ``make offsets`` on the extracted unit array alone. ratio_agree_ppm rose from 0.05 ppm on the schematic to 1.4 to 1.9 ppm, still a fifth of its row.
+
+The sweep and fullscale benches ran the same way (``signoff sim`` at the four corners, 2026-12-20): compliance -0.0045 %, -0.0073 %, -0.0044 % and -0.0064 % at tt, ss_hot, ff_cold and ss_cold against ±0.02 %, and dem_ratio_fullscale -0.0148 % at ss_hot (-0.0078 % to -0.0094 % elsewhere) against ±0.06 %. The 120 mismatch runs of the dc bench came from the ``signoff run`` of a fresh clone of the repository (``.ci/run``, 2026-12-20): the unit spread (sigma of dev1_pct … dev6_pct over 40 samples) is 0.028 % to 0.035 % at tt, 0.026 % to 0.032 % at ss_hot and 0.031 % to 0.039 % at ff_cold against 0.2 %, about half of the 0.06 % to 0.09 % on the schematic, because the extracted netlist draws the mismatch of every finger, where the schematic draws one for the 40 stacks of a unit. Over those samples ratio_err_pct stays within -0.0111 % to -0.0052 % and ratio_agree_ppm at or below 1.9 ppm. The trim bench was run after extraction only for part of its codes at the four corners: the mean step over the codes run is 0.491 % of Ic at tt and 0.490 % at ss_hot, with single steps from 0.95 to 1.01 of the mean.
 
 Simulator tolerance
 -------------------
