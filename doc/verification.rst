@@ -226,7 +226,7 @@ The dc bench ran on the extracted bank at the four corners without mismatch (``s
 
 The unit offsets at tt are -0.00026, +0.00054, +0.00052, +0.00065, -0.00032 and -0.00112 % for units 1 to 6, in the same order and within 0.0001 % of ``make offsets`` on the extracted unit array alone. ratio_agree_ppm rose from 0.05 ppm on the schematic to 1.4 to 1.9 ppm, still a fifth of its row.
 
-The sweep and fullscale benches ran the same way (``signoff sim`` at the four corners, 2026-12-20): compliance -0.0045 %, -0.0073 %, -0.0044 % and -0.0064 % at tt, ss_hot, ff_cold and ss_cold against ±0.02 %, and dem_ratio_fullscale -0.0148 % at ss_hot (-0.0078 % to -0.0094 % elsewhere) against ±0.06 %. The 120 mismatch runs of the dc bench came from the ``signoff run`` of a fresh clone of the repository (``.ci/run``, 2026-12-20): the unit spread (sigma of dev1_pct … dev6_pct over 40 samples) is 0.028 % to 0.035 % at tt, 0.026 % to 0.032 % at ss_hot and 0.031 % to 0.039 % at ff_cold against 0.2 %, about half of the 0.06 % to 0.09 % on the schematic, because the extracted netlist draws the mismatch of every finger, where the schematic draws one for the 40 stacks of a unit. Over those samples ratio_err_pct stays within -0.0111 % to -0.0052 % and ratio_agree_ppm at or below 1.9 ppm. The trim bench was run after extraction only for part of its codes at the four corners: the mean step over the codes run is 0.491 % of Ic at tt and 0.490 % at ss_hot, with single steps from 0.95 to 1.01 of the mean.
+The sweep and fullscale benches ran the same way (``signoff sim`` at the four corners, 2026-12-20): compliance -0.0045 %, -0.0073 %, -0.0044 % and -0.0064 % at tt, ss_hot, ff_cold and ss_cold against ±0.02 %, and dem_ratio_fullscale -0.0148 % at ss_hot (-0.0078 % to -0.0094 % elsewhere) against ±0.06 %. The 120 mismatch runs of the dc bench came from the ``signoff run`` of a fresh clone of the repository (``.ci/run``, 2026-12-20): the unit spread (sigma of dev1_pct … dev6_pct over 40 samples) is 0.028 % to 0.035 % at tt, 0.026 % to 0.032 % at ss_hot and 0.031 % to 0.039 % at ff_cold against 0.2 %, about half of the 0.06 % to 0.09 % on the schematic, because the extracted netlist draws the mismatch of every finger, where the schematic draws one for the 40 stacks of a unit. Over those samples ratio_err_pct stays within -0.0111 % to -0.0052 % and ratio_agree_ppm at or below 1.9 ppm. In the same run the trim bench finished at tt, ss_hot and ff_cold and on the first three tt samples before this was written: trim_lsb 0.4908 %, 0.4896 % and 0.4917 %, dnl_low -0.041, -0.046 and -0.040 LSB and dnl_high at most 0.013 LSB at those corners, and on the samples dnl_low down to -0.134 LSB and step_min down to 0.866 LSB (sample 1). ss_cold and the other 37 samples had not finished.
 
 Simulator tolerance
 -------------------
