@@ -168,13 +168,7 @@ proc prim::series_cell_draw {parameters} {
     }
 
     if {$labels} {
-        set index 1
-        foreach net [prim::series_cell_ports] {
-            lassign [lindex [dict get $pins $net] 0] llx lly urx ury
-            set middle [expr {($lly + $ury) / 2.0}]
-            prim::port_label $net m2 $llx [expr {$middle - 0.1}] $urx [expr {$middle + 0.1}] $index
-            incr index
-        }
+        prim::pin_labels $pins [prim::series_cell_ports]
     }
 
     dict set extent pins $pins

@@ -365,21 +365,26 @@ proc prim::unit_cell_draw {parameters} {
 
     # ports
     if {$labels} {
-        set index 1
-        foreach net [expr {$cascodes == 0 ? {s g d} : {s g x ga da gb db}}] {
-            if {![dict exists $pins $net]} {
-                continue
-            }
-            lassign [lindex [dict get $pins $net] 0] llx lly urx ury
-            set middle [expr {($lly + $ury) / 2.0}]
-            prim::port_label $net m2 $llx [expr {$middle - 0.1}] $urx [expr {$middle + 0.1}] $index
-            incr index
-        }
+        prim::pin_labels $pins [expr {$cascodes == 0 ? {s g d} : {s g x ga da gb db}}]
     }
 
     dict set extent pins $pins
     dict set extent reach [list $reach_bottom $reach_top]
     return $extent
+}
+
+# port labels in the given order, each across the middle of the net's first pin
+proc prim::pin_labels {pins nets} {
+    set index 1
+    foreach net $nets {
+        if {![dict exists $pins $net]} {
+            continue
+        }
+        lassign [lindex [dict get $pins $net] 0] llx lly urx ury
+        set middle [expr {($lly + $ury) / 2.0}]
+        prim::port_label $net m2 $llx [expr {$middle - 0.1}] $urx [expr {$middle + 0.1}] $index
+        incr index
+    }
 }
 
 # metal2 pin with a via1 row at each given height, recorded by net
