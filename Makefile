@@ -29,10 +29,10 @@ RINGS_trim_switch := 0 0
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all gds netlists benches schematic-benches fullscale lvs-taps check-rings offsets sizing attempts tables cost finger-width area test signoff clean
+.PHONY: all gds netlists benches rc schematic-benches fullscale lvs-taps check-rings offsets sizing attempts tables cost finger-width area test signoff clean
 .DELETE_ON_ERROR:
 
-all: gds netlists build/models/transducer.osdi benches
+all: gds netlists build/models/transducer.osdi benches rc
 
 gds: $(GDS)
 netlists: $(NETLISTS) $(SCHEMATICS:%=build/netlist/%.spice)
@@ -55,6 +55,21 @@ build/netlist/bank.spice: xschem/unit_cell.sch xschem/trim_unit.sch xschem/drive
 build/netlist/unit_array.spice: xschem/unit_cell.sch
 build/netlist/trim_switch.spice: xschem/inverter.sch
 build/netlist/nmos_array.spice: xschem/trim_unit.sch
+
+# the bank's own rc netlist, which signoff simulates in place of its own extraction; the cascode
+# gate lines carry no dc current, so each is one node
+RC_CELLS := bank
+RC_LINES_bank := ga1 ga2 ga3 ga4 ga5 ga6 gb1 gb2 gb3 gb4 gb5 gb6
+RC_SUPPLIES := vdd vss
+
+rc: $(RC_CELLS:%=build/rc/%.spice)
+
+build/rc/%.spice: build/gds/%.gds build/netlist/%.spice layout/flatten.py layout/extract_rc.tcl layout/rc_netlist.tcl
+	@rm -rf build/rc/$* && mkdir -p build/rc/$*
+	$(PYTHON_EXE) layout/flatten.py $< build/rc/$*/flat.gds $*
+	RC_CELL=$* $(MAGIC) layout/extract_rc.tcl < /dev/null > build/rc/$*/extract.log 2>&1 || { tail -20 build/rc/$*/extract.log; exit 1; }
+	tclsh layout/rc_netlist.tcl -lines "$(RC_LINES_$*)" -supplies "$(RC_SUPPLIES)" \
+	    build/rc/$*/$*.raw.spice build/netlist/$*.spice $* $@
 
 build/models/transducer.osdi: models/transducer.va
 	@mkdir -p build/models
