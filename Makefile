@@ -29,7 +29,7 @@ RINGS_trim_switch := 0 0
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all gds netlists benches rc schematic-benches fullscale lvs-taps check-rings offsets sizing attempts tables cost finger-width area test signoff clean
+.PHONY: all gds netlists benches rc agreement datasheet schematic-benches fullscale lvs-taps check-rings offsets sizing attempts tables cost finger-width area test signoff clean
 .DELETE_ON_ERROR:
 
 all: gds netlists build/models/transducer.osdi benches rc
@@ -148,6 +148,18 @@ finger-width:
 
 area:
 	tclsh check/area.tcl
+
+# the datasheet's row table from the last schematic benches and signoff run in this tree
+DATASHEET_RUN ?= make schematic-benches and signoff run in this tree
+
+datasheet:
+	tclsh bench/datasheet.tcl -limits signoff/bank.limits.toml \
+	    -before "$(wildcard build/signoff/bank.sim.*/spec/values.csv)" \
+	    -after build/signoff/bank/spec/values.csv -run "$(DATASHEET_RUN)" -out doc/datasheet_rows.rst
+
+# the ratio error after extraction against the units' compliance, from the last signoff run
+agreement:
+	tclsh bench/agreement.tcl build/signoff/bank/spec/values.csv
 
 test: all lvs-taps check-rings
 	tclsh tests/all.tcl

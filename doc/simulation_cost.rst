@@ -155,4 +155,141 @@ Second, the iterations. On the schematic a point needs 26 to 32, and on the extr
    * - source stepping instead of gmin stepping
      - failed at ss_cold
 
-The levers left for the CI budget are the extracted network of the remaining large nets, the device count (510 of the 2,820 devices are dummies with every terminal on a rail) and the Newton start of each point. The samples, corners and rows stay as the specification places them.
+The levers left at that point were the extracted network of the remaining large nets, the device count (386 of the 2,820 devices are dummies with every terminal on one net) and the Newton start of each point. The samples, corners and rows stay as the specification places them.
+
+The bank's own RC netlist
+-------------------------
+
+Signoff's extraction keeps every resistor that Magic finds (``extresist simplify off``), which leaves dense meshes: 14,602 resistors among the 1,182 nodes of the ground net, for example. The benches therefore run on the bank's own netlist, which ``signoff/bank.toml`` names as the bank's extracted netlist and signoff checks against the schematic and against Magic's capacitance. ``make rc`` flattens the bank's GDS (``layout/flatten.py``), extracts it in Magic with the same commands as signoff but with Magic's network simplification on (``layout/extract_rc.tcl``), and writes ``build/rc/bank.spice`` with ``layout/rc_netlist.tcl``, which
+
+* gives the subcircuit the schematic's port order and names each piece of a net NET__PIECE, as signoff does,
+* leaves out the 386 dummies whose four terminals lie on one net (signoff's LVS drops them as well),
+* makes each cascode gate line (ga1 … ga6, gb1 … gb6) one node; such a line holds only gates and the outputs of its driver, so it carries no DC current, and the script refuses a line with any other diffusion, a body or no gate,
+* marks every transistor ``pre_layout=0``, as signoff does for its own extraction.
+
+The result holds 2,434 devices, 24,046 resistors and 15,313 capacitors (``make rc``, 2026-12-20). Magic's simplification merges series, parallel and delta-star resistor networks, which keeps the DC resistance between the device terminals. The capacitance is not kept: the netlist holds 97.7 pF of wiring against the 36.5 pF of Magic's capacitance-only extraction, which matters for the settling and supply benches still to come, not for the DC benches.
+
+The two netlists were compared on the same points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point or figure (tt unless named)
+     - Signoff's extraction
+     - Own netlist
+   * - cold and hot current, state 1 (ngspice, one thread)
+     - 0.52134487 mA, 2.60659175 mA
+     - 0.52134491 mA, 2.60659195 mA (both +0.08 ppm)
+   * - cold current, state 1, with the gate lines as single nodes
+     - 
+     - +0.008 ppm against the netlist without
+   * - ic at tt, ss_hot, ff_cold, ss_cold (dc bench)
+     - 0.5214, 0.5070, 0.5384, 0.5034 mA
+     - 0.52135, 0.50697, 0.53836, 0.50341 mA
+   * - ratio error at ss_hot, ratio agreement at ss_hot
+     - −0.0108 %, 1.87 ppm
+     - −0.010822 %, 1.867 ppm
+   * - unit offsets 1 to 6
+     - −0.00026, +0.00054, +0.00052, +0.00065, −0.00032, −0.00112 %
+     - −0.000245, +0.000553, +0.000532, +0.000661, −0.000396, −0.001105 %
+
+The dc figures on the own netlist come from ``signoff sim signoff/bank.toml dc --samples 0`` (2026-12-20, before the gate lines were made single nodes), those on signoff's extraction from the run of the same bench listed above. Without ``pre_layout=0`` the two netlists differed by 12 ppm in Ic, which is how the marker was found.
+
+Operating points by gmin stepping
+---------------------------------
+
+Every ``op`` in a bench starts anew: a second ``op`` at an unchanged state took the same 57 iterations as the first on signoff's extraction. psp103 has no voltage limiting, so plain Newton from the point before wanders after a cascode or trim switch flips, and a DC sweep that steps the state or code (continuation) failed even with 400 iterations a step. Dynamic gmin stepping, which ngspice starts from zero, is steady instead. With ``noopiter`` every point goes to it at once; the number of iterations a point was then (ngspice runs of three to six states on the own netlist, 2026-12-20, one thread each, several at once):
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``gminfactor``, ``gmin``
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - plain Newton first (the default), 1e-12
+     - 33 to 184
+     - 
+     - 
+     - 85 to 281
+   * - 3, 1e-12
+     - 93
+     - 89
+     - 95
+     - 97
+   * - 5, 1e-12
+     - 71
+     - 
+     - 122
+     - 188
+   * - 10, 1e-12
+     - 83
+     - 
+     - 116 to 170
+     - 172 to 179
+   * - 30, 1e-12
+     - 63
+     - 
+     - 
+     - 277 to 280
+   * - 3, 1e-9
+     - 81
+     - 
+     - 
+     - 84
+   * - 3, 1e-8
+     - 76
+     - 72
+     - 76
+     - 79
+   * - 3, 1e-7
+     - 112
+     - 
+     - 
+     - failed
+   * - 3, 1e-6
+     - failed
+     - 
+     - 
+     - failed
+   * - 10, 1e-8, ``itl2`` = 200
+     - 86 to 96
+     - 
+     - 
+     - 285 to 302
+   * - 30, 1e-8, ``itl2`` = 200
+     - 54
+     - 
+     - 
+     - 475
+
+Gmin stepping ends at the larger of ``gmin`` and ``gshunt`` and then solves once more with only ``gshunt`` (zero here) on the diagonal, so a larger ``gmin`` shortens the stepping without moving the answer: psp103 keeps its own minimum conductance (1e-15 S) and reads no simulator gmin. Ic agreed within 0.001 ppm between ``gmin`` of 1e-12, 1e-9 and 1e-8. The benches use a factor of 3 and 1e-8, one decade below the value that failed at ss_cold. On the trim bench at ss_cold, codes 0 and 1 took 185 iterations and codes 31 and 63 about 77 with these settings.
+
+An iteration on the own netlist took 0.07 s to 0.08 s with two or three runs at once and 0.10 s to 0.13 s with eight, against 0.17 s alone and 0.2 s to 0.3 s with eight on signoff's extraction. The KLU factors hold 286,000 fill-in entries against 690,000.
+
+These were tried as well and not kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (2026-12-20)
+     - Result
+   * - zeroing the solution before each point by an ``op`` with the supply and reference at zero
+     - that ``op`` took 47 iterations itself
+   * - node sets on all 20,328 nodes of the own netlist
+     - the first point went to gmin stepping
+   * - DC sweeps that ramp the state or the code in steps of 0.1 or 0.05 (make-before-break order for the states)
+     - 122 to 518 iterations a state or code
+   * - classic gmin stepping (``gminsteps`` of 3 to 8) from the point before
+     - 72 to 75 iterations a point, and a failure with 3 steps
+   * - exact elimination of the network nodes of degree 3 or 4
+     - 19,074 equations against 27,702 but the same fill-in and time
+   * - the capacitance between two nets as one capacitor (470 capacitors instead of 15,313)
+     - the same time a point; 311,000 fill-in entries against 286,000
+   * - leaving out every capacitor (a probe; the netlist must keep Magic's capacitance)
+     - 15 % less time
+   * - merging the two fingers of each cascode
+     - 20 % less time, but Ic moved by 190 ppm
+   * - the input diode and main sink as one device each (a probe)
+     - 40 % less time an iteration, but Ic moved by 1.3 %: the merged devices sat on the port nodes and missed the drop along the reference and ground wiring

@@ -1,7 +1,7 @@
 Verification
 ============
 
-The bank is judged by the rows of its specification at four corners (tt, ss_hot, ff_cold and ss_cold) and, where a row asks for it, on 40 fixed-seed mismatch samples. ``signoff run`` runs the benches below on the bank extracted by Magic with wire resistance (``parasitics = "rc"``). The same benches also run on the schematic netlist (``signoff sim --schematic``), which holds each figure to the same row. ``make schematic-benches`` runs all four at every corner and sample of their rows, and ``make test`` runs it after the tcltest suite. It fails when a row is missed on the schematic and the pending list does not name that row.
+The bank is judged by the rows of its specification at four corners (tt, ss_hot, ff_cold and ss_cold) and, where a row asks for it, on 40 fixed-seed mismatch samples. ``signoff run`` runs the benches below on the bank extracted by Magic with wire resistance: the bank's own netlist from ``make rc``, which signoff checks against the schematic and Magic's capacitance, and the other cells as signoff extracts them (``parasitics = "rc"``). The simulation cost document describes that netlist and compares it with signoff's own extraction. The same benches also run on the schematic netlist (``signoff sim --schematic``), which holds each figure to the same row. ``make schematic-benches`` runs all four at every corner and sample of their rows, and ``make test`` runs it after the tcltest suite. It fails when a row is missed on the schematic and the pending list does not name that row.
 
 Testbench
 ---------
@@ -26,7 +26,7 @@ Two control voltages select the state and the trim code. Behavioural sources in 
 
 A zero-volt source measures each output current at the pin. Behind it the transducer model and a hold source sit in parallel, the hold source through a resistor of 1 TΩ that ``alter`` lowers to 1 µΩ when an output must be held at a fixed voltage.
 
-Every state or code is an operating point of its own, solved from node sets on the gate line, the ``iref`` pin and both outputs. Continuation from the point before is not used, because a state step stalls on the gate current of the off cascodes (review findings R17 and R18). The node set on ``iref`` is needed as well. Without it a dc state took 45 Newton iterations at tt, 176 at ff_cold, 201 at ss_hot and 303 at ss_cold, against 26 to 32 with it (``signoff sim`` of the dc bench without that node set on 2026-12-19).
+Every state or code is an operating point of its own, solved from node sets on the gate line, the ``iref`` pin and both outputs. Continuation from the point before is not used, because a state step stalls on the gate current of the off cascodes (review findings R17 and R18). The node set on ``iref`` is needed as well. Without it a dc state took 45 Newton iterations at tt, 176 at ff_cold, 201 at ss_hot and 303 at ss_cold, against 26 to 32 with it (``signoff sim`` of the dc bench without that node set on 2026-12-19). Since the extracted bank, every operating point goes straight to ngspice's dynamic gmin stepping (``noopiter``, a factor of 3, down to 1e-8 S, then without), which starts from zero and took 72 to 79 iterations at every corner on the extracted bank. The simulation cost document gives the reasons and the attempts.
 
 ngspice prints every current and voltage with 12 digits into the run folder (``dc.txt``, ``sweep.txt`` and ``sweep_K.txt``, ``trim.txt``), and the post scripts in ``bench/`` compute the figures. A post script that finds a missing, empty or garbled file, a missing entry or a current of the wrong sign prints no figure and exits 1.
 

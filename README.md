@@ -17,7 +17,7 @@ Other targets:
 
 | Command | Result |
 |---|---|
-| `make` | every GDS (Magic), schematic netlist (xschem), bench deck and the transducer model (OpenVAF) under build/ |
+| `make` | every GDS (Magic), schematic netlist (xschem), bench deck, the transducer model (OpenVAF) and the bank's RC netlist under build/ |
 | `make schematic-benches` | the dc, fullscale, sweep and trim benches on the bank's schematic with `signoff sim --schematic` at every corner and sample of their rows; fails on a missed row that is not pending, and prints the Newton iterations and seconds of every operating point |
 | `make sizing` | the sizing report: every device with its gm/ID, Vdsat and predicted σ, the node budget at every corner for trim codes 0, 32 and 63 with the full-scale compliance, the gate current, the predicted compliance, the device count and an area estimate |
 | `make fullscale` | the full-scale compliance of one unit simulated at ss_hot beside the sizing estimate |
@@ -26,7 +26,10 @@ Other targets:
 | `make cost` | times operating points on the extracted unit cell and scales them to the bank |
 | `make lvs-taps` | the layout-versus-schematic stand-in for the stand-alone guard rings, which hold no device |
 | `make check-rings` | the layout check (`check/rings.py`): the dummy ring of every mirror array and the closure of every guard ring, in every built GDS |
+| `make rc` | the bank's own RC netlist, build/rc/bank.spice, which signoff simulates as the extracted bank: Magic's extraction with simplified resistance networks, without the shorted dummies and with each cascode gate line as one node |
 | `make offsets` | the offset of each unit of the extracted `unit_array` against the mean of the other five at tt (`OFFSETS_NETLIST` names another netlist) |
+| `make agreement` | after `make signoff`, the ratio error of the dc bench at tt on the extracted bank against the estimate from the mean compliance of the six units (within a factor of 1.4, same sign) |
+| `make datasheet` | regenerates the row table of doc/datasheet.rst from the values that the last `make schematic-benches` and `make signoff` left |
 | `make area` | where the area of the drawn bank goes: the arrays' cells, dummies and rings, the logic row and the routing |
 
 ## Tools
@@ -50,7 +53,7 @@ The kit is ihp-sg13g2 under `$PDK_ROOT` (default /opt/pdk). The devices are sg13
 | Folder | Contents |
 |---|---|
 | lib/ | Magic Tcl generators of the primitives (namespace `prim`) and the pattern functions |
-| layout/ | batch scripts that draw each cell |
+| layout/ | batch scripts that draw each cell, and the bank's own RC extraction |
 | xschem/ | symbols and schematics |
 | models/ | the transducer model in Verilog-A, used only by the benches |
 | sizing/ | characterisation deck, gm/ID tables, sizing and cost scripts |
