@@ -3,7 +3,7 @@
 # unit spends five states on the hot output and one on the cold, so the averaged ratio is off
 # by the mean change of a unit current between the cold and the hot voltage
 
-package require csv
+source [file join [file dirname [file normalize [info script]]] values.tcl]
 
 namespace eval agreement {
     # a factor of 2 either way, or a sign, must fail
@@ -12,24 +12,9 @@ namespace eval agreement {
 
 # values of one row at one place, from signoff's values.csv
 proc agreement::values {path row where} {
-    if {![file isfile $path] || [file size $path] == 0} {
-        error "'$path' is missing or empty"
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "'$path' does not begin with the header row,where,value,unit,netlist"
-    }
     set found {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [csv::split $line]
-        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
-            error "'$path' line $number is not row,where,value,unit,netlist: $line"
-        }
-        lassign $fields name place value unit netlist
+    foreach entry [values::load [list $path]] {
+        lassign $entry name place value unit netlist
         if {$name eq $row && $place eq $where} {
             if {$netlist ne "layout"} {
                 error "'$path' gives $row at $where from the $netlist netlist, not the extracted layout"

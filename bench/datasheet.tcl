@@ -3,36 +3,9 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] sizing limits.tcl]
-
-package require csv
+source [file join $here values.tcl]
 
 namespace eval datasheet {}
-
-# entries {row where value unit netlist} of signoff's values.csv files
-proc datasheet::load {paths} {
-    set entries {}
-    foreach path $paths {
-        if {![file isfile $path] || [file size $path] == 0} {
-            error "'$path' is missing or empty"
-        }
-        set handle [open $path]
-        set lines [split [string trim [read $handle]] \n]
-        close $handle
-        if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-            error "'$path' does not begin with the header row,where,value,unit,netlist"
-        }
-        set number 1
-        foreach line [lrange $lines 1 end] {
-            incr number
-            set fields [csv::split $line]
-            if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
-                error "'$path' line $number is not row,where,value,unit,netlist: $line"
-            }
-            lappend entries $fields
-        }
-    }
-    return $entries
-}
 
 # distance of a value inside its bounds; negative outside
 proc datasheet::margin {value spec} {
@@ -126,8 +99,8 @@ proc datasheet::main {argv} {
         }
     }
     set specs [limits::blocks [dict get $options -limits] spec]
-    set before [datasheet::load [dict get $options -before]]
-    set after [datasheet::load [list [dict get $options -after]]]
+    set before [values::load [dict get $options -before]]
+    set after [values::load [list [dict get $options -after]]]
     set lines [datasheet::table $specs $before $after [dict get $options -run]]
     set handle [open [dict get $options -out] w]
     puts $handle [join $lines \n]
