@@ -128,7 +128,7 @@ build/extracted/unit_cell.spice: build/gds/unit_cell.gds build/netlist/unit_cell
 cost: build/extracted/unit_cell.spice
 	tclsh sizing/cost.tcl $<
 
-# the unit offsets need an extracted array; CI passes the netlist that signoff run leaves
+# the unit offsets need an extracted array, by default the one that signoff extract writes
 OFFSETS_NETLIST ?= build/extracted/unit_array.spice
 
 build/extracted/unit_array.spice: build/gds/unit_array.gds build/netlist/unit_array.spice

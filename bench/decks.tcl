@@ -76,6 +76,7 @@ proc decks::circuit {title ports code nodesets} {
 
     set lines [list $title]
     lappend lines "vvdd vdd 0 {vdd}" "vvss vss 0 0" "iiref vdd iref dc 50u"
+    lappend lines "btemperature temperature 0 v = temper"
     lappend lines "xbank [join $ports] bank"
 
     # sel[k] high for the unit the state names; a negative state -k puts every unit but k on out_cold,
@@ -120,6 +121,13 @@ proc decks::point {label} {
     return [list "op" "echo \"point $label\" >> cost.txt" "rusage totiter time >> cost.txt"]
 }
 
+# gmin stepping with a factor of 30 took 44 to 55 iterations a point at 27 C and 85 C against
+# 77 with the factor of 3 of signoff's options, but 160 to 475 at -40 C, so after the first
+# point the warm corners step faster
+proc decks::warm_corners {} {
+    return [list "let celsius = v(temperature)" "if celsius > 0" "option gminfactor = 30" "end"]
+}
+
 proc decks::node_voltages {} {
     variable units
     set lines {}
@@ -153,6 +161,7 @@ proc decks::states {title ports code sequence nodesets} {
         lappend lines "alter vstate dc = $unit"
         lappend lines {*}[decks::point "state $state"]
         if {$state == 1} {
+            lappend lines {*}[decks::warm_corners]
             lappend lines "let v_vdd = v(vdd)" "let code = $code" "let states = $count"
             lappend lines "print v_vdd code states >> dc.txt"
             lappend lines {*}[decks::node_voltages]
@@ -201,6 +210,9 @@ proc decks::sweep {title ports nodesets} {
         foreach name {low high} voltage [list $low $high] {
             lappend lines "alter vhold_cold dc = $voltage"
             lappend lines {*}[decks::point "$name $unit"]
+            if {$unit == 1 && $name eq "low"} {
+                lappend lines {*}[decks::warm_corners]
+            }
             lappend lines "let ${name}_$unit = i(vmcold)" "print ${name}_$unit >> sweep.txt"
         }
         lappend lines "dc vhold_cold [join $sweep]"
@@ -220,6 +232,9 @@ proc decks::trim {title ports nodesets} {
     for {set code 0} {$code < (1 << $bits)} {incr code} {
         lappend lines "alter vcode dc = $code"
         lappend lines {*}[decks::point "code $code"]
+        if {$code == 0} {
+            lappend lines {*}[decks::warm_corners]
+        }
         lappend lines "let cold_$code = i(vmcold)" "let hot_$code = i(vmhot)"
         lappend lines "print cold_$code hot_$code >> trim.txt"
     }

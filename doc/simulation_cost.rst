@@ -233,6 +233,16 @@ Every ``op`` in a bench starts anew: a second ``op`` at an unchanged state took 
      - 
      - 
      - 277 to 280
+   * - 30, 1e-8
+     - 54 to 55
+     - 44
+     - 162 to 177
+     - 
+   * - 20, 1e-8
+     - 65
+     - 102
+     - 89
+     - 
    * - 3, 1e-9
      - 81
      - 
@@ -264,7 +274,7 @@ Every ``op`` in a bench starts anew: a second ``op`` at an unchanged state took 
      - 
      - 475
 
-Gmin stepping ends at the larger of ``gmin`` and ``gshunt`` and then solves once more with only ``gshunt`` (zero here) on the diagonal, so a larger ``gmin`` shortens the stepping without moving the answer: psp103 keeps its own minimum conductance (1e-15 S) and reads no simulator gmin. Ic agreed within 0.001 ppm between ``gmin`` of 1e-12, 1e-9 and 1e-8. The benches use a factor of 3 and 1e-8, one decade below the value that failed at ss_cold. On the trim bench at ss_cold, codes 0 and 1 took 185 iterations and codes 31 and 63 about 77 with these settings.
+Gmin stepping ends at the larger of ``gmin`` and ``gshunt`` and then solves once more with only ``gshunt`` (zero here) on the diagonal, so a larger ``gmin`` shortens the stepping without moving the answer: psp103 keeps its own minimum conductance (1e-15 S) and reads no simulator gmin. Ic agreed within 0.001 ppm between ``gmin`` of 1e-12, 1e-9 and 1e-8. The benches use a factor of 3 and 1e-8, one decade below the value that failed at ss_cold. A factor of 30 took 44 to 55 iterations at tt and ss_hot but 160 to 475 at ff_cold and ss_cold, so each deck reads the temperature after its first point (a behavioural source of ``temper``) and raises the factor to 30 above 0 °C. That covers the 41 tt runs of the trim bench, which hold more than half of all points. On the trim bench at ss_cold, codes 0 and 1 took 185 iterations and codes 31 and 63 about 77 with these settings.
 
 An iteration on the own netlist took 0.07 s to 0.08 s with two or three runs at once and 0.10 s to 0.13 s with eight, against 0.17 s alone and 0.2 s to 0.3 s with eight on signoff's extraction. The KLU factors hold 286,000 fill-in entries against 690,000.
 
@@ -293,3 +303,41 @@ These were tried as well and not kept:
      - 20 % less time, but Ic moved by 190 ppm
    * - the input diode and main sink as one device each (a probe)
      - 40 % less time an iteration, but Ic moved by 1.3 %: the merged devices sat on the port nodes and missed the drop along the reference and ground wiring
+
+CI budget after the changes
+---------------------------
+
+A fresh clone of the repository at the commit with the bank's own netlist and gmin stepping (factor 3 at every corner) ran ``.ci/run`` with an empty HOME on this machine's 8 cores on 2026-12-20. ``make test``, the benches on the schematic and signoff's DRC, LVS and extraction of eleven cells took the first 10 minutes, and every run of the spec check met its rows. The spec check then took about 2 hours, so the whole run lasted about 2 h 13 min, longer than the 2 hours in which the CI of this project must end:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench after extraction (that run)
+     - Runs
+     - Points
+     - Iterations a point
+     - Seconds a point, 8 runs at once
+   * - dc
+     - 124
+     - 1,736
+     - 74.5
+     - 9.8
+   * - trim
+     - 44
+     - 2,816
+     - 77 to 123 (123 at ss_cold)
+     - 10.5
+   * - sweep (operating points and sweep steps)
+     - 4
+     - 72
+     - 145
+     - 14.4
+   * - fullscale
+     - 4
+     - 56
+     - 72
+     - 9.8
+
+About 860 core-minutes went into the spec check, three fifths of them into the trim bench. signoff starts the dc runs first, so the 11-minute trim runs come last and the cores cannot be packed any closer than the core time allows.
+
+Two changes followed that run. The decks raise the gmin factor to 30 after the first point at the warm corners, which cut a point to 54 iterations at tt, 44 at ss_hot and 46 on the trim bench at tt (``signoff sim`` of the dc bench at tt, ss_hot and ff_cold and of the trim bench at tt, 2026-12-20, with figures equal to those of the run above in every printed digit). ``.ci/run`` now runs ``make test`` and ``make offsets`` beside ``signoff run``. Scaled from the costs a point of the table, the spec check needs about 590 core-minutes, about 74 minutes on 8 cores, and the whole CI about 85 minutes, which was not measured here. That is still above the 60 minutes of the budget, and on 2 cores it would take about 5 hours. The next cut is the device count: the 862 NMOS series devices of the input diode, main sink and trim units and the 976 cascode fingers make up three quarters of the bank, and merging them was tried only in the crude forms listed above.

@@ -26,7 +26,7 @@ Two control voltages select the state and the trim code. Behavioural sources in 
 
 A zero-volt source measures each output current at the pin. Behind it the transducer model and a hold source sit in parallel, the hold source through a resistor of 1 TΩ that ``alter`` lowers to 1 µΩ when an output must be held at a fixed voltage.
 
-Every state or code is an operating point of its own, solved from node sets on the gate line, the ``iref`` pin and both outputs. Continuation from the point before is not used, because a state step stalls on the gate current of the off cascodes (review findings R17 and R18). The node set on ``iref`` is needed as well. Without it a dc state took 45 Newton iterations at tt, 176 at ff_cold, 201 at ss_hot and 303 at ss_cold, against 26 to 32 with it (``signoff sim`` of the dc bench without that node set on 2026-12-19). Since the extracted bank, every operating point goes straight to ngspice's dynamic gmin stepping (``noopiter``, a factor of 3, down to 1e-8 S, then without), which starts from zero and took 72 to 79 iterations at every corner on the extracted bank. The simulation cost document gives the reasons and the attempts.
+Every state or code is an operating point of its own, solved from node sets on the gate line, the ``iref`` pin and both outputs. Continuation from the point before is not used, because a state step stalls on the gate current of the off cascodes (review findings R17 and R18). The node set on ``iref`` is needed as well. Without it a dc state took 45 Newton iterations at tt, 176 at ff_cold, 201 at ss_hot and 303 at ss_cold, against 26 to 32 with it (``signoff sim`` of the dc bench without that node set on 2026-12-19). Since the extracted bank, every operating point goes straight to ngspice's dynamic gmin stepping (``noopiter``, a factor of 3, down to 1e-8 S, then without), which starts from zero and took 72 to 79 iterations at every corner on the extracted bank. After the first point each deck raises the factor to 30 when the temperature is above 0 °C, which takes 44 to 55 there. The simulation cost document gives the reasons and the attempts.
 
 ngspice prints every current and voltage with 12 digits into the run folder (``dc.txt``, ``sweep.txt`` and ``sweep_K.txt``, ``trim.txt``), and the post scripts in ``bench/`` compute the figures. A post script that finds a missing, empty or garbled file, a missing entry or a current of the wrong sign prints no figure and exits 1.
 
@@ -55,6 +55,8 @@ Benches
 The averaged ratio of the dc bench is the sum of the hot currents over the states divided by the sum of the cold currents. ``bench/ratio.tcl`` recomputes it apart from the states, from per-unit currents and the sequence list, and ratio_agree_ppm is the difference. The per-unit current at the hot voltage is unit k's current alone on out_hot. The per-unit current at the cold voltage follows from the six points with five units on out_cold, because their sum holds every unit five times. Each off cascode leaks into its output (its gate sits at vdd and its drain junction faces the n-well at vdd, and the two paths were not separated), so the five off cascodes on the output that a unit drives alone add to that unit's current (0.42 nA a cascode into out_hot and 0.71 nA into out_cold at tt, 3.3 nA and 4.3 nA at ss_hot). The points with every unit on one output measure that leakage on the other output. The routine takes it out of the per-unit currents and adds each unit's leakage back in the states where that unit is off. Without this the two ratios would differ by 10.4 ppm at tt, 72.5 ppm at ss_hot, 23.6 ppm at ff_cold and 1.2 ppm at ss_cold against the 10 ppm of the row (the raw currents of the same run, recomputed without the leakage terms).
 
 dev{k}_pct compares unit k's current at the cold voltage with the mean of the other five, and the knee is the output voltage above 55.0 mV at which a unit's current has fallen 0.1 % below its value at 55.0 mV.
+
+A hand estimate checks the averaged ratio from the other side. Each unit spends five states on the hot output and one on the cold, so the averaged ratio is off by the mean change of a unit current between the cold and the hot voltage, which is the compliance figure of the sweep bench, and by the leakage of the off cascodes, which the estimate leaves out. ``bench/agreement.tcl`` (``make agreement``, and in CI after ``signoff run``) divides the ratio error of the dc bench at tt on the extracted bank by the mean of the compliance values at tt and passes a quotient between 1/1.4 and 1.4, so an error of a factor of 2 either way or of the wrong sign (swapped outputs) fails. On the schematic the quotient is 1.18 at tt, 1.47 at ss_hot, 1.36 at ff_cold and 1.03 at ss_cold (the values of ``make schematic-benches`` in the fresh-clone run of 2026-12-20). The rest is the leakage: with five off cascodes on the cold output the ratio loses 5 leak_cold / Ic, 0.0007 % at tt and 0.0042 % at ss_hot with the leakage of the schematic (0.71 nA and 4.3 nA a cascode), which brings the estimate within 3 % of the measured error at tt and 8 % at ss_hot.
 
 Results before extraction
 -------------------------
