@@ -55,7 +55,7 @@ proc agreement::main {argv} {
     set ratio [agreement::values $path dem_ratio $corner]
     set compliance [agreement::values $path compliance $corner]
     lassign [agreement::judge $ratio $compliance] verdict measured estimate quotient
-    puts [format "agreement %s: ratio error %.6f %% at %s, mean compliance of %d units %.6f %%, quotient %.3f (allowed %.3f to %.3f)" \
+    puts [format "agreement %s: ratio error %.6f %% at %s, mean of %d compliance values %.6f %%, quotient %.3f (allowed %.3f to %.3f)" \
         $verdict $measured $corner [llength $compliance] $estimate $quotient [expr {1.0 / $agreement::tolerance}] $agreement::tolerance]
     return [expr {$verdict eq "pass"}]
 }

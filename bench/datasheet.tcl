@@ -54,7 +54,7 @@ proc datasheet::cell {found} {
         return "not run"
     }
     lassign $found value where
-    return "$value ($where)"
+    return "[format %.6g $value] ($where)"
 }
 
 proc datasheet::table {specs before after run} {

@@ -307,7 +307,7 @@ These were tried as well and not kept:
 CI budget after the changes
 ---------------------------
 
-A fresh clone of the repository at the commit with the bank's own netlist and gmin stepping (factor 3 at every corner) ran ``.ci/run`` with an empty HOME on this machine's 8 cores on 2026-12-20. ``make test``, the benches on the schematic and signoff's DRC, LVS and extraction of eleven cells took the first 10 minutes, and every run of the spec check met its rows. The spec check then took about 2 hours, so the whole run lasted about 2 h 13 min, longer than the 2 hours in which the CI of this project must end:
+A fresh clone of the repository at the commit with the bank's own netlist and gmin stepping (factor 3 at every corner) ran ``.ci/run`` with an empty HOME on this machine's 8 cores on 2026-12-20. ``make test``, the benches on the schematic and signoff's DRC, LVS and extraction of eleven cells took the first 10 minutes. The spec check took 7,453 s and passed all 28 of its items, and the run ended with SIGNOFF PASS after 7,999 s (2 h 13 min), longer than the 2 hours in which the CI of this project must end:
 
 .. list-table::
    :header-rows: 1

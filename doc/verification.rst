@@ -184,6 +184,8 @@ The schematic draws each unit as one ``unit_cell`` instance with m = 40, and the
 First figures after extraction
 ------------------------------
 
+The whole specification was judged after extraction in the fresh-clone run of ``.ci/run`` on 2026-12-20 (signoff's spec check, 28 of 28 items passed, SIGNOFF PASS), on the bank's own netlist. The datasheet gives every row with its worst figure before and after extraction and its margin. The paragraphs below are the first figures, from signoff's own extraction.
+
 The dc bench ran on the extracted bank at the four corners without mismatch (``signoff sim signoff/bank.toml dc --samples 0``, Magic with ``parasitics = "rc"``, 2026-12-20). Every row of the bench is met:
 
 .. list-table::
