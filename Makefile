@@ -78,27 +78,44 @@ build/models/transducer.osdi: models/transducer.va
 	@test -s $@
 
 # bench decks, generated from the bank netlist and the DEM sequence
-BENCHES := dc fullscale sweep trim
+BENCHES := dc states fullscale sweep trim carry carry_top
 NODESETS ?= line
 
 benches: $(BENCHES:%=build/bench/%.spice)
 
-build/bench/%.spice: bench/decks.tcl bench/sequence.tcl build/netlist/bank.spice sizing/sizes.tcl sizing/budget.tcl
+build/bench/%.spice: bench/decks.tcl bench/sequence.tcl bench/codes.tcl build/netlist/bank.spice sizing/sizes.tcl sizing/budget.tcl
 	@mkdir -p build/bench
 	tclsh bench/decks.tcl -netlist build/netlist/bank.spice -out build/bench -nodesets $(NODESETS) $*
 
 # every bench before extraction at the corners and samples of its rows; signoff sim exits 1 on a
-# missed row, and bench/rows.tcl lets that pass only for a row that is pending
+# missed row, and bench/rows.tcl lets that pass only for a row that is pending. Then two
+# comparisons on the same seeds, which judge those runs themselves: the states bench against the
+# dc bench at one sample at tt, and the carry bench against the full sweep of the trim bench on
+# the 40 samples at tt
+SCHEMATIC_RUNS := build/schematic_benches
+
 schematic-benches: all
-	@mkdir -p build/schematic_benches
+	@mkdir -p $(SCHEMATIC_RUNS)
 	@status=0; for bench in $(BENCHES); do \
 	    start=$$(date +%s); \
-	    signoff sim signoff/bank.toml $$bench --schematic > build/schematic_benches/$$bench.log 2>&1; code=$$?; \
+	    signoff sim signoff/bank.toml $$bench --schematic > $(SCHEMATIC_RUNS)/$$bench.log 2>&1; code=$$?; \
 	    echo "$$bench: $$(( $$(date +%s) - start )) s, signoff sim exit $$code"; \
-	    grep -E "^(row |Not a sign-off)" build/schematic_benches/$$bench.log; \
-	    if [ $$code -gt 1 ]; then cat build/schematic_benches/$$bench.log; status=1; \
-	    else verdicts=$$(tclsh bench/rows.tcl build/schematic_benches/$$bench.log 2>&1) || { echo "$$verdicts"; status=1; }; fi; \
+	    grep -E "^(row |Not a sign-off)" $(SCHEMATIC_RUNS)/$$bench.log; \
+	    if [ $$code -gt 1 ]; then cat $(SCHEMATIC_RUNS)/$$bench.log; status=1; \
+	    else verdicts=$$(tclsh bench/rows.tcl $(SCHEMATIC_RUNS)/$$bench.log 2>&1) || { echo "$$verdicts"; status=1; }; fi; \
 	done; \
+	signoff sim signoff/bank.toml states --schematic --corner tt --samples 2 --out $(SCHEMATIC_RUNS)/states_tt \
+	    > $(SCHEMATIC_RUNS)/states_tt.log 2>&1; \
+	if [ $$? -gt 1 ]; then cat $(SCHEMATIC_RUNS)/states_tt.log; status=1; fi; \
+	echo "states against dc, tt sample 1:"; \
+	tclsh bench/states_agree.tcl $(SCHEMATIC_RUNS)/states_tt/spec/states/tt_sample_1/states.txt \
+	    build/signoff/bank.sim.dc/spec/dc/tt_sample_1/dc.txt || status=1; \
+	start=$$(date +%s); \
+	signoff sim signoff/bank.toml carry --schematic -D carry_deck=trim --out $(SCHEMATIC_RUNS)/full_sweep \
+	    > $(SCHEMATIC_RUNS)/full_sweep.log 2>&1; \
+	if [ $$? -gt 1 ]; then cat $(SCHEMATIC_RUNS)/full_sweep.log; status=1; fi; \
+	echo "carry against the full sweep, 40 samples at tt ($$(( $$(date +%s) - start )) s):"; \
+	tclsh bench/carry_compare.tcl build/signoff/bank.sim.carry/spec/carry $(SCHEMATIC_RUNS)/full_sweep/spec/carry || status=1; \
 	tclsh bench/cost.tcl build/signoff/bank.sim.*/spec/*/* || status=1; \
 	exit $$status
 

@@ -3,18 +3,19 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here sequence.tcl]
+source [file join $here codes.tcl]
 source [file join [file dirname $here] sizing budget.tcl]
 
 namespace eval decks {
-    variable benches {dc fullscale sweep trim}
+    variable benches {dc states fullscale sweep trim carry carry_top}
     variable units 6
     variable bits 6
     variable nominal_code 32
     variable full_code 63
 
-    # compliance row voltages and the sweep of the knee
+    # compliance row voltages and the coarse sweep of the knee, 13 steps
     variable compliance {0.0550 0.2914}
-    variable sweep {0 0.6 0.01}
+    variable sweep {0 0.6 0.05}
 
     # rough node sets; every operating point starts from them, and without the one on iref
     # the ideal reference source drives newton into gmin stepping at most corners
@@ -128,7 +129,7 @@ proc decks::warm_corners {} {
     return [list "let celsius = v(temperature)" "if celsius > 0" "option gminfactor = 30" "end"]
 }
 
-proc decks::node_voltages {} {
+proc decks::node_voltages {file} {
     variable units
     set lines {}
     for {set unit 1} {$unit <= $units} {incr unit} {
@@ -143,18 +144,19 @@ proc decks::node_voltages {} {
     for {set unit 1} {$unit <= $units} {incr unit} {
         lappend names v_x$unit
     }
-    lappend lines "print [join $names] v_xref v_line v_iref v_sink >> dc.txt"
+    lappend lines "print [join $names] v_xref v_line v_iref v_sink >> $file"
     return $lines
 }
 
-# dc and fullscale: the states of the sequence, then each unit alone on out_hot at the held voltages
-proc decks::states {title ports code sequence nodesets} {
-    variable units
-    set lines [decks::circuit $title $ports $code $nodesets]
+# the states of the sequence with transducer loads, each current and output voltage into FILE;
+# with hold, the mean output voltages are summed in the constant plot, since a later plot cannot
+# see the vectors of an earlier one
+proc decks::sequence_states {code sequence file {hold 0}} {
     set count [llength $sequence]
-
-    # the held voltages are the means over the states, summed in the constant plot
-    lappend lines ".control" "set numdgt = 12" "let hold_cold = 0" "let hold_hot = 0"
+    set lines {}
+    if {$hold} {
+        lappend lines "let hold_cold = 0" "let hold_hot = 0"
+    }
     set state 0
     foreach unit $sequence {
         incr state
@@ -163,14 +165,34 @@ proc decks::states {title ports code sequence nodesets} {
         if {$state == 1} {
             lappend lines {*}[decks::warm_corners]
             lappend lines "let v_vdd = v(vdd)" "let code = $code" "let states = $count"
-            lappend lines "print v_vdd code states >> dc.txt"
-            lappend lines {*}[decks::node_voltages]
+            lappend lines "print v_vdd code states >> $file"
+            lappend lines {*}[decks::node_voltages $file]
         }
         lappend lines "let unit_$state = $unit" "let cold_$state = i(vmcold)" "let hot_$state = i(vmhot)"
         lappend lines "let vcold_$state = v(cold_load)" "let vhot_$state = v(hot_load)"
-        lappend lines "print unit_$state cold_$state hot_$state vcold_$state vhot_$state >> dc.txt"
-        lappend lines "let hold_cold = hold_cold + vcold_$state / $count" "let hold_hot = hold_hot + vhot_$state / $count"
+        lappend lines "print unit_$state cold_$state hot_$state vcold_$state vhot_$state >> $file"
+        if {$hold} {
+            lappend lines "let hold_cold = hold_cold + vcold_$state / $count" "let hold_hot = hold_hot + vhot_$state / $count"
+        }
     }
+    return $lines
+}
+
+# states and fullscale: the states of the sequence alone
+proc decks::states {title ports code sequence nodesets} {
+    set lines [decks::circuit $title $ports $code $nodesets]
+    lappend lines ".control" "set numdgt = 12"
+    lappend lines {*}[decks::sequence_states $code $sequence states.txt]
+    lappend lines ".endc" ".end"
+    return $lines
+}
+
+# dc: the states, then each unit alone on out_hot at the mean voltages of the states
+proc decks::dc {title ports code sequence nodesets} {
+    variable units
+    set lines [decks::circuit $title $ports $code $nodesets]
+    lappend lines ".control" "set numdgt = 12"
+    lappend lines {*}[decks::sequence_states $code $sequence dc.txt 1]
     lappend lines "alter vhold_cold dc = hold_cold" "alter vhold_hot dc = hold_hot"
     lappend lines "alter rhold_cold = 1e-6" "alter rhold_hot = 1e-6"
     for {set unit 1} {$unit <= $units} {incr unit} {
@@ -195,7 +217,8 @@ proc decks::states {title ports code sequence nodesets} {
     return $lines
 }
 
-# sweep: each unit alone on out_cold, held at the compliance voltages, then a coarse sweep for the knee
+# sweep: each unit alone on out_cold, held at the compliance voltages, then a coarse sweep of the
+# last unit for the knee
 proc decks::sweep {title ports nodesets} {
     variable units
     variable compliance
@@ -215,28 +238,30 @@ proc decks::sweep {title ports nodesets} {
             }
             lappend lines "let ${name}_$unit = i(vmcold)" "print ${name}_$unit >> sweep.txt"
         }
-        lappend lines "dc vhold_cold [join $sweep]"
-        lappend lines "echo \"sweep $unit\" >> cost.txt" "rusage totiter time >> cost.txt"
-        lappend lines "wrdata sweep_$unit.txt i(vmcold)"
     }
+    lappend lines "let knee_unit = $units" "print knee_unit >> sweep.txt"
+    lappend lines "dc vhold_cold [join $sweep]"
+    lappend lines "echo \"sweep $units\" >> cost.txt" "rusage totiter time >> cost.txt"
+    lappend lines "wrdata knee.txt i(vmcold)"
     lappend lines ".endc" ".end"
     return $lines
 }
 
-# trim: every code at state 1 with transducer loads
-proc decks::trim {title ports nodesets} {
-    variable bits
+# trim, carry and carry_top: state 1 at each code of the set with transducer loads
+proc decks::codes {title ports nodesets codes} {
     variable nominal_code
     set lines [decks::circuit $title $ports $nominal_code $nodesets]
     lappend lines ".control" "set numdgt = 12"
-    for {set code 0} {$code < (1 << $bits)} {incr code} {
+    set first 1
+    foreach code $codes {
         lappend lines "alter vcode dc = $code"
         lappend lines {*}[decks::point "code $code"]
-        if {$code == 0} {
+        if {$first} {
             lappend lines {*}[decks::warm_corners]
+            set first 0
         }
         lappend lines "let cold_$code = i(vmcold)" "let hot_$code = i(vmhot)"
-        lappend lines "print cold_$code hot_$code >> trim.txt"
+        lappend lines "print cold_$code hot_$code >> codes.txt"
     }
     lappend lines ".endc" ".end"
     return $lines
@@ -280,10 +305,11 @@ proc decks::main {argv} {
     foreach bench $chosen {
         set title "bank $bench bench"
         switch $bench {
-            dc {set lines [decks::states $title $ports $nominal_code $sequence $nodesets]}
+            dc {set lines [decks::dc $title $ports $nominal_code $sequence $nodesets]}
+            states {set lines [decks::states $title $ports $nominal_code $sequence $nodesets]}
             fullscale {set lines [decks::states $title $ports $full_code $sequence $nodesets]}
             sweep {set lines [decks::sweep $title $ports $nodesets]}
-            trim {set lines [decks::trim $title $ports $nodesets]}
+            trim - carry - carry_top {set lines [decks::codes $title $ports $nodesets [codes::of $bench]]}
         }
         decks::write [file join [dict get $options -out] $bench.spice] [linsert $lines 1 $generated]
     }

@@ -1,5 +1,5 @@
 # usage: tclsh bench/sweep_post.tcl ?-raw FILE?
-# the sweeps sweep_1.txt .. sweep_6.txt are read from the folder of the raw file
+# the knee sweep knee.txt is read from the folder of the raw file
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here raw.tcl]
@@ -58,22 +58,25 @@ proc sweep_post::knee {rows low path} {
 
 proc sweep_post::figures {entries path} {
     variable units
-    set names {}
+    set names {knee_unit}
     for {set unit 1} {$unit <= $units} {incr unit} {
         lappend names low_$unit high_$unit
     }
     raw::exactly $entries $names $path
 
-    set deltas {}
-    set knees {}
+    set figures {}
     for {set unit 1} {$unit <= $units} {incr unit} {
         set low [raw::positive $entries low_$unit]
         set high [raw::positive $entries high_$unit]
-        lappend deltas delta_pct %.6f [expr {($high / $low - 1) * 100}]
-        set table [file join [file dirname $path] sweep_$unit.txt]
-        lappend knees knee_mv %.3f [expr {[sweep_post::knee [raw::table $table] $low $table] * 1e3}]
+        lappend figures delta_pct %.6f [expr {($high / $low - 1) * 100}]
     }
-    return [concat $deltas $knees]
+
+    # one coarse sweep, of the unit the deck names
+    set unit [raw::whole $entries knee_unit 1 $units]
+    set table [file join [file dirname $path] knee.txt]
+    set knee [sweep_post::knee [raw::table $table] [dict get $entries low_$unit] $table]
+    lappend figures knee_mv %.3f [expr {$knee * 1e3}]
+    return $figures
 }
 
 proc sweep_post::main {argv} {

@@ -2,6 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here raw.tcl]
+source [file join $here codes.tcl]
 
 namespace eval trim_post {
     variable codes 64
@@ -41,16 +42,36 @@ proc trim_post::figures {entries path} {
             set inl $error
         }
     }
+
+    # first and last occurrence of each step kind
+    set first [dict create]
+    set final [dict create]
+    for {set code 0} {$code < $last} {incr code} {
+        set bit [codes::step_bit $code]
+        if {![dict exists $first $bit]} {
+            dict set first $bit [lindex $steps $code]
+        }
+        dict set final $bit [lindex $steps $code]
+    }
+    set spread 0.0
+    dict for {bit step} $first {
+        set difference [expr {abs([dict get $final $bit] - $step)}]
+        if {$difference > $spread} {
+            set spread $difference
+        }
+    }
+
     return [list \
         dnl_max_lsb %.6f [expr {[tcl::mathfunc::max {*}$steps] - 1}] \
         dnl_min_lsb %.6f [expr {[tcl::mathfunc::min {*}$steps] - 1}] \
         step_min_lsb %.6f [tcl::mathfunc::min {*}$steps] \
         lsb_pct %.6f [expr {$lsb / [lindex $cold $nominal_code] * 100}] \
-        inl_max_lsb %.6f $inl]
+        inl_max_lsb %.6f $inl \
+        carry_spread_lsb %.6f $spread]
 }
 
 proc trim_post::main {argv} {
-    set path [dict get [raw::options $argv {} trim.txt] -raw]
+    set path [dict get [raw::options $argv {} codes.txt] -raw]
     return [trim_post::figures [raw::load $path] $path]
 }
 

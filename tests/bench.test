@@ -108,9 +108,9 @@ test bench-decks-six {the design list gives six states} -body {
         [bench_test::matching $lines {^let states = (\S+)$}]
 } -result {{{state 1} {state 2} {state 3} {state 4} {state 5} {state 6} {alone 1} {alone 2} {alone 3} {alone 4} {alone 5} {alone 6} allhot allcold} 14 {1 2 3 4 5 6 -1 -2 -3 -4 -5 -6 0 10} 6}
 
-test bench-decks-codes {dc is at code 32, fullscale at 63, and trim steps every code up from 0} -body {
+test bench-decks-codes {dc and states are at code 32, fullscale at 63, and trim steps every code up from 0} -body {
     set found {}
-    foreach bench {dc fullscale sweep trim} {
+    foreach bench {dc states fullscale sweep trim} {
         set lines [bench_test::deck $bench -netlist $order_netlist]
         lappend found $bench [bench_test::matching $lines {^vcode code_control 0 dc (\S+)$}] \
             [bench_test::matching $lines {^let code = (\S+)$}]
@@ -124,13 +124,48 @@ test bench-decks-codes {dc is at code 32, fullscale at 63, and trim steps every 
         }
     }
     lappend found $sequential
-} -result {dc 32 32 fullscale 63 63 sweep 32 {} trim 32 {} 64 0 63 64 1}
+} -result {dc 32 32 states 32 32 fullscale 63 63 sweep 32 {} trim 32 {} 64 0 63 64 1}
 
-test bench-decks-sweep {the sweep holds each unit at both compliance voltages, then sweeps it} -body {
+test bench-decks-carry {carry holds the first occurrence of every step and both ends, carry_top the two largest carries} -body {
+    set found {}
+    foreach bench {carry carry_top} {
+        set lines [bench_test::deck $bench -netlist $order_netlist]
+        lappend found $bench [bench_test::matching $lines {^alter vcode dc = (\S+)$}] [bench_test::operating_points $lines] \
+            [bench_test::matching $lines {^let cold_(\d+) = i\(vmcold\)$}]
+    }
+    set found
+} -result {carry {0 1 2 3 4 7 8 15 16 31 32 63} 12 {0 1 2 3 4 7 8 15 16 31 32 63} carry_top {0 15 16 31 32 63} 6 {0 15 16 31 32 63}}
+
+test bench-decks-states {the states bench holds the states of the list alone, in the order of the list} -body {
+    set found {}
+    foreach sequence [list {} $sequence_five] {
+        set options [expr {$sequence eq "" ? {} : [list -sequence $sequence]}]
+        set lines [bench_test::deck states -netlist $order_netlist {*}$options]
+        lappend found [bench_test::labels $lines] [bench_test::matching $lines {^alter vstate dc = (\S+)$}] \
+            [bench_test::matching $lines {^let unit_\d+ = (\S+)$}] [bench_test::matching $lines {^let states = (\S+)$}]
+    }
+    set found
+} -result {{{state 1} {state 2} {state 3} {state 4} {state 5} {state 6}} {1 2 3 4 5 6} {1 2 3 4 5 6} 6 {{state 1} {state 2} {state 3} {state 4} {state 5}} {3 1 4 6 2} {3 1 4 6 2} 5}
+
+test bench-decks-files {each deck writes the raw file of its post script and its cost} -body {
+    set found {}
+    foreach bench {dc states fullscale sweep trim carry carry_top} {
+        set lines [bench_test::deck $bench -netlist $order_netlist]
+        lappend found $bench [lsort -unique [concat [bench_test::matching $lines {>> (\S+)$}] \
+            [bench_test::matching $lines {^wrdata (\S+) }]]]
+    }
+    set found
+} -result {dc {cost.txt dc.txt} states {cost.txt states.txt} fullscale {cost.txt states.txt} sweep {cost.txt knee.txt sweep.txt} trim {codes.txt cost.txt} carry {codes.txt cost.txt} carry_top {codes.txt cost.txt}}
+
+test bench-decks-sweep {the sweep holds each unit at both compliance voltages, then sweeps the last unit in 13 steps} -body {
     set lines [bench_test::deck sweep -netlist $order_netlist]
+    set sweep [lsearch -all -inline -glob $lines {dc vhold_cold *}]
+    lassign [lrange [lindex $sweep 0] 2 4] start stop step
     list [bench_test::operating_points $lines] [lsort -unique [bench_test::matching $lines {^alter vhold_cold dc = (\S+)$}]] \
-        [bench_test::matching $lines {^alter vstate dc = (\S+)$}] [llength [lsearch -all -glob $lines {dc vhold_cold *}]]
-} -result {12 {0.0550 0.2914} {1 2 3 4 5 6} 6}
+        [bench_test::matching $lines {^alter vstate dc = (\S+)$}] [llength $sweep] \
+        [expr {round(($stop - $start) / $step) + 1}] [bench_test::matching $lines {^let knee_unit = (\S+)$}] \
+        [expr {[lsearch -exact $lines "alter vstate dc = 6"] < [lsearch -glob $lines {dc vhold_cold *}]}]
+} -result {12 {0.0550 0.2914} {1 2 3 4 5 6} 1 13 6 1}
 
 test bench-decks-generated {the second line of a deck says it is generated and by what} -body {
     lindex [bench_test::deck trim -netlist $order_netlist] 1

@@ -193,17 +193,17 @@ proc trim_case {name {steps {}} {lsb 2.5e-6}} {
         dict set entries cold_$code $cold
         dict set entries hot_$code [expr {5 * $cold}]
     }
-    return [raw_case $name trim.txt [entries_text $entries]]
+    return [raw_case $name codes.txt [entries_text $entries]]
 }
 
-# the hand-made sweep folder with files replaced or, for an empty text, deleted
-proc sweep_case {name {files {}}} {
+# a sweep folder from the hand-made points, with the knee sweep of one unit as knee.txt; files
+# are then replaced or, for an empty text, deleted
+proc sweep_case {name {unit 6} {files {}}} {
     set folder [file join $::work $name]
     file delete -force $folder
     file mkdir $folder
-    foreach path [glob $::cases/sweep/*.txt] {
-        file copy $path $folder
-    }
+    write_file $folder/sweep.txt "[read_file $::cases/sweep/sweep.txt]knee_unit = [format %.12e $unit]\n"
+    file copy $::cases/sweep/knee_$unit.txt $folder/knee.txt
     dict for {file text} $files {
         if {$text eq ""} {
             file delete $folder/$file
@@ -532,29 +532,30 @@ test post-dc-missing-sequence {a missing sequence file fails} -body {
 # sweep
 
 # deltas from the hand-made low and high points; knees by interpolation of the hand-made sweeps at 0.1 %
-# below low: unit 1 400 + 50 x 0.0005 / 0.0015, unit 2 350 + 50 x 0.0002 / 0.001, unit 3 100 + 50 x 0.001 / 0.0015
-# (an early dip, not the later fall), unit 4 250 + 50 x 0.001 / 0.002 (an early dip that stays above),
-# unit 5 500 + 50 x 0.0001 / 0.002 (rows in falling order), unit 6 450 + 50 x 0.0004 / 0.002
-test post-sweep-1 {deltas and knees of the hand-made sweeps} -body {
-    check [post sweep -raw $cases/sweep/sweep.txt] {
-        delta_pct {-0.005 0.003 -0.0201 0.0201 -0.0199 0.0199} 1e-6
-        knee_mv {416.6667 360 133.3333 275 502.5 460} 1e-3
-    }
-} -result ok
+# below the low point of their unit: unit 1 400 + 50 x 0.0005 / 0.0015, unit 2 350 + 50 x 0.0002 / 0.001,
+# unit 3 100 + 50 x 0.001 / 0.0015 (an early dip, not the later fall), unit 4 250 + 50 x 0.001 / 0.002 (an
+# early dip that stays above), unit 5 500 + 50 x 0.0001 / 0.002 (rows in falling order), unit 6 450 + 50 x
+# 0.0004 / 0.002
+foreach {unit knee} {1 416.6667 2 360 3 133.3333 4 275 5 502.5 6 460} {
+    test post-sweep-1-$unit "deltas, and the knee of unit $unit when the deck sweeps it" -body {
+        check [post sweep -raw [sweep_case sweep_unit_$unit $unit]] [list \
+            delta_pct {-0.005 0.003 -0.0201 0.0201 -0.0199 0.0199} 1e-6 knee_mv $knee 1e-3]
+    } -result ok
+}
 
 test post-sweep-2 {deltas just past and just inside the compliance row} -body {
-    lmap value [values [post sweep -raw $cases/sweep/sweep.txt] delta_pct] {side $value compliance}
+    lmap value [values [post sweep -raw [sweep_case sweep_deltas]] delta_pct] {side $value compliance}
 } -result {inside inside below above inside inside}
 
 test post-sweep-3 {the raw files from SIGNOFF_DIR} -body {
-    check [post sweep -signoff_dir $cases/sweep] {knee_mv {416.6667 360 133.3333 275 502.5 460} 1e-3}
+    check [post sweep -signoff_dir [file dirname [sweep_case sweep_folder 2]]] {knee_mv 360 1e-3}
 } -result ok
 
 # unit 5 in rising order gives the same knee
 test post-sweep-4 {rows in either order} -body {
-    set rows [lreverse [lrange [split [string trim [read_file $cases/sweep/sweep_5.txt]] \n] 1 end]]
+    set rows [lreverse [lrange [split [string trim [read_file $cases/sweep/knee_5.txt]] \n] 1 end]]
     set text " v-sweep             i(vmcold)\n[join $rows \n]\n"
-    lindex [values [post sweep -raw [sweep_case sweep_rising [list sweep_5.txt $text]]] knee_mv] 4
+    values [post sweep -raw [sweep_case sweep_rising 5 [list knee.txt $text]]] knee_mv
 } -result 502.500
 
 # unit 3 with a deep early crossing and a shallow late one: 100 + 50 x 0.001 / 0.01 = 105 mV
@@ -564,36 +565,56 @@ test post-sweep-5 {the lowest crossing when the early one is the deeper} -body {
     foreach {voltage factor} {0 1.0 0.05 1.0 0.1 1.0 0.15 0.99 0.2 1.0 0.25 1.0 0.3 1.0 0.35 0.9985 0.4 0.99} {
         lappend rows $voltage [expr {$low * $factor}]
     }
-    lindex [values [post sweep -raw [sweep_case sweep_deep_early [list sweep_3.txt [sweep_text $rows]]]] knee_mv] 2
+    values [post sweep -raw [sweep_case sweep_deep_early 3 [list knee.txt [sweep_text $rows]]]] knee_mv
 } -result 105.000
 
 # 55 mV lies 5 mV into a 10 mV segment from 1.0 to 0.9, so the sweep there reads 0.95 x low
 test post-sweep-6 {a sweep already low at 55 mV fails} -body {
     set rows [list 0.05 5e-4 0.06 4.5e-4 0.07 4e-4]
-    fails [post sweep -raw [sweep_case sweep_low_start [list sweep_1.txt [sweep_text $rows]]]]
-} -match glob -result "sweep_post: '*sweep_1.txt' is 0.000475 A at 55.0 mV, already 0.1 % below the point's 0.0005 A"
+    fails [post sweep -raw [sweep_case sweep_low_start 1 [list knee.txt [sweep_text $rows]]]]
+} -match glob -result "sweep_post: '*knee.txt' is 0.000475 A at 55.0 mV, already 0.1 % below the point's 0.0005 A"
 
-foreach {name files message} [list \
-    two_points [list sweep_2.txt [sweep_text {0.0 5.002e-4 0.6 3e-4}]] {*sweep_2.txt' holds 2 sweep points, fewer than 3} \
-    starts_above [list sweep_2.txt [sweep_text {0.0551 5.002e-4 0.3 5.002e-4 0.6 3e-4}]] {*sweep_2.txt' runs from 0.0551 V to 0.6 V and does not cover 0.055 V} \
-    ends_at [list sweep_2.txt [sweep_text {0.0 5.002e-4 0.03 5.002e-4 0.055 5.002e-4}]] {*sweep_2.txt' runs from 0.0 V to 0.055 V and does not cover 0.055 V} \
-    never_falls [list sweep_6.txt [sweep_text {0.0 5e-4 0.3 4.996e-4 0.6 4.9951e-4}]] {*sweep_6.txt' never falls 0.1 % below 0.0005 A up to 0.6 V} \
-    twice [list sweep_6.txt [sweep_text {0.0 5e-4 0.3 5e-4 0.3 4e-4 0.6 3e-4}]] {*sweep_6.txt' holds the voltage 0.3 twice} \
-    no_header [list sweep_4.txt " 0.0 5e-4\n 0.3 5e-4\n 0.6 3e-4\n"] {*sweep_4.txt' has no header line of two column names} \
-    garbled_row [list sweep_4.txt "v-sweep i(vmcold)\n0.0 5e-4\n0.3 five\n0.6 3e-4\n"] {*sweep_4.txt' line 3 is garbled: '0.3 five'} \
-    missing_sweep {sweep_3.txt {}} {cannot read '*sweep_3.txt'} \
-    empty_sweep [list sweep_3.txt "\n"] {*sweep_3.txt' is empty} \
-    missing_raw {sweep.txt {}} {cannot read '*sweep.txt'} \
-    empty_raw [list sweep.txt " \n"] {*sweep.txt' is empty} \
-    missing_high [list sweep.txt [edited [read_file $cases/sweep/sweep.txt] {high_4 {}}]] {*has no entry high_4} \
-    extra_unit [list sweep.txt [edited [read_file $cases/sweep/sweep.txt] {low_7 {low_7 = 5e-4}}]] {*has an unexpected entry low_7} \
-    duplicate [list sweep.txt [edited [read_file $cases/sweep/sweep.txt] {zz {low_2 = 5e-4}}]] {*line 13 repeats low_2 of line 3} \
-    word [list sweep.txt [edited [read_file $cases/sweep/sweep.txt] {low_5 {low_5 = low}}]] {*'low' of low_5 is not a number} \
-    garbled [list sweep.txt [edited [read_file $cases/sweep/sweep.txt] {zz {unit 3 failed}}]] {*line 13 is garbled: 'unit 3 failed'} \
-    negative [list sweep.txt [edited [read_file $cases/sweep/sweep.txt] {low_1 {low_1 = -5e-4}}]] {low_1 is -5e-4, where a positive value is needed} \
+# the knee is judged against the low point of the unit the deck names, not of unit 6
+test post-sweep-7 {the knee of unit 2 on the sweep of unit 6 fails against unit 2's low point} -body {
+    set text [read_file $cases/sweep/knee_6.txt]
+    fails [post sweep -raw [sweep_case sweep_other_unit 2 [list knee.txt $text]]]
+} -match glob -result "sweep_post: '*knee.txt' is * A at 55.0 mV, already 0.1 % below the point's 0.0005002 A"
+
+# the same sweep judged against unit 2's low point: 0.1 % below 500.2 uA is 499.6998 uA, crossed
+# 0.0002 of the way from 450 mV to 500 mV
+test post-sweep-8 {the knee of the sweep of unit 6 named as unit 2 is taken against unit 2's low point} -body {
+    set text [read_file $cases/sweep/knee_6.txt]
+    values [post sweep -raw [sweep_case sweep_other_unit_knee 2 [list knee.txt $text]]] knee_mv
+} -result 450.010
+
+set sweep_text [read_file $cases/sweep/sweep.txt]
+foreach {name unit files message} [list \
+    two_points 2 [list knee.txt [sweep_text {0.0 5.002e-4 0.6 3e-4}]] {*knee.txt' holds 2 sweep points, fewer than 3} \
+    starts_above 2 [list knee.txt [sweep_text {0.0551 5.002e-4 0.3 5.002e-4 0.6 3e-4}]] {*knee.txt' runs from 0.0551 V to 0.6 V and does not cover 0.055 V} \
+    ends_at 2 [list knee.txt [sweep_text {0.0 5.002e-4 0.03 5.002e-4 0.055 5.002e-4}]] {*knee.txt' runs from 0.0 V to 0.055 V and does not cover 0.055 V} \
+    never_falls 6 [list knee.txt [sweep_text {0.0 5e-4 0.3 4.996e-4 0.6 4.9951e-4}]] {*knee.txt' never falls 0.1 % below 0.0005 A up to 0.6 V} \
+    twice 6 [list knee.txt [sweep_text {0.0 5e-4 0.3 5e-4 0.3 4e-4 0.6 3e-4}]] {*knee.txt' holds the voltage 0.3 twice} \
+    no_header 4 [list knee.txt " 0.0 5e-4\n 0.3 5e-4\n 0.6 3e-4\n"] {*knee.txt' has no header line of two column names} \
+    garbled_row 4 [list knee.txt "v-sweep i(vmcold)\n0.0 5e-4\n0.3 five\n0.6 3e-4\n"] {*knee.txt' line 3 is garbled: '0.3 five'} \
+    missing_sweep 3 {knee.txt {}} {cannot read '*knee.txt'} \
+    empty_sweep 3 [list knee.txt "\n"] {*knee.txt' is empty} \
+    missing_raw 6 {sweep.txt {}} {cannot read '*sweep.txt'} \
+    empty_raw 6 [list sweep.txt " \n"] {*sweep.txt' is empty} \
+    missing_high 6 [list sweep.txt [edited $sweep_text {high_4 {}}]] {*has no entry high_4} \
+    extra_unit 6 [list sweep.txt [edited $sweep_text {low_7 {low_7 = 5e-4}}]] {*has an unexpected entry low_7} \
+    duplicate 6 [list sweep.txt [edited $sweep_text {zz {low_2 = 5e-4}}]] {*line 13 repeats low_2 of line 3} \
+    word 6 [list sweep.txt [edited $sweep_text {low_5 {low_5 = low}}]] {*'low' of low_5 is not a number} \
+    garbled 6 [list sweep.txt [edited $sweep_text {zz {unit 3 failed}}]] {*line 13 is garbled: 'unit 3 failed'} \
+    negative 6 [list sweep.txt [edited $sweep_text {low_1 {low_1 = -5e-4}}]] {low_1 is -5e-4, where a positive value is needed} \
+    no_knee_unit 6 [list sweep.txt $sweep_text] {*has no entry knee_unit} \
+    knee_unit_seven 6 [list sweep.txt "${sweep_text}knee_unit = 7\n"] {knee_unit is 7, not a whole number from 1 to 6} \
+    knee_unit_fraction 6 [list sweep.txt "${sweep_text}knee_unit = 2.5\n"] {knee_unit is 2.5, not a whole number from 1 to 6} \
+    missing_high_named 6 [list sweep.txt "[edited $sweep_text {high_4 {}}]knee_unit = 6\n"] {*has no entry high_4} \
+    extra_unit_named 6 [list sweep.txt "[edited $sweep_text {low_7 {low_7 = 5e-4}}]knee_unit = 6\n"] {*has an unexpected entry low_7} \
+    negative_named 6 [list sweep.txt "[edited $sweep_text {low_1 {low_1 = -5e-4}}]knee_unit = 6\n"] {low_1 is -5e-4, where a positive value is needed} \
 ] {
     test post-sweep-garbled-$name "sweep fails on $name" -body {
-        fails [post sweep -raw [sweep_case sweep_$name $files]]
+        fails [post sweep -raw [sweep_case sweep_$name $unit $files]]
     } -match glob -result "sweep_post: $message"
 }
 
@@ -607,7 +628,17 @@ test post-sweep-no-folder {no -raw and no SIGNOFF_DIR fails} -body {
 test post-trim-1 {an ideal DAC} -body {
     check [post trim -raw [trim_case trim_ideal]] {
         dnl_max_lsb 0 1e-6 dnl_min_lsb 0 1e-6 step_min_lsb 1 1e-6 lsb_pct 0.5 1e-6 inl_max_lsb 0 1e-6
+        carry_spread_lsb 0 1e-6
     }
+} -result ok
+
+test post-trim-count {exactly six figures} -body {
+    dict keys [figures [post trim -raw [trim_case trim_count]]]
+} -result {dnl_max_lsb dnl_min_lsb step_min_lsb lsb_pct inl_max_lsb carry_spread_lsb}
+
+test post-trim-signoff {the raw file codes.txt from SIGNOFF_DIR} -body {
+    set path [trim_case trim_signoff {32 1.3 33 0.7}]
+    check [post trim -signoff_dir [file dirname $path]] {dnl_max_lsb 0.3 1e-6 dnl_min_lsb -0.3 1e-6}
 } -result ok
 
 # code 32 raised by 0.505 LSB: steps 1.505 and 0.495, endpoints unchanged, code 32 at 501.2625 uA
@@ -668,6 +699,40 @@ foreach {name lsb percent where} {
     } -result [list ok $where]
 }
 
+# the step from c to c + 1 is 1 + 0.001 c units, 64.953 units in all, so the LSB is 1.031 units;
+# kind 0 runs from 1.000 (0 to 1) to 1.062 (62 to 63), and 0.062 / 1.031 = 0.0601358 LSB;
+# kind 1 spreads 0.060 units, kind 4 0.032 and kind 5 none
+test post-trim-spread-drift {a steady drift of the step} -body {
+    set steps {}
+    for {set code 0} {$code < 63} {incr code} {
+        dict set steps [expr {$code + 1}] [expr {1 + 1e-3 * $code}]
+    }
+    set result [post trim -raw [trim_case trim_drift $steps]]
+    list [check $result {carry_spread_lsb 0.0601358 1e-6 dnl_max_lsb 0.0300679 1e-6 dnl_min_lsb -0.0300679 1e-6}] \
+        [side [values $result carry_spread_lsb] carry_spread]
+} -result {ok above}
+
+# the last 0 kind step (62 to 63) against the only 5 kind step (31 to 32), endpoints unchanged
+test post-trim-spread-past {a spread just past the row} -body {
+    set result [post trim -raw [trim_case trim_spread_past {63 1.0505 32 0.9495}]]
+    list [check $result {carry_spread_lsb 0.0505 1e-6}] [side [values $result carry_spread_lsb] carry_spread]
+} -result {ok above}
+
+test post-trim-spread-inside {a spread just inside the row} -body {
+    set result [post trim -raw [trim_case trim_spread_inside {63 1.0495 32 0.9505}]]
+    list [check $result {carry_spread_lsb 0.0495 1e-6}] [side [values $result carry_spread_lsb] carry_spread]
+} -result {ok inside}
+
+# kind 0 last +0.04 and kind 3 last (55 to 56) -0.03; then kind 0 last +0.03 and kind 3 first (7 to 8) +0.045;
+# the 5 kind step takes up the difference
+test post-trim-spread-kind-0 {the greatest spread on kind 0 over kind 3} -body {
+    check [post trim -raw [trim_case trim_spread_kind_0 {63 1.04 56 0.97 32 0.99}]] {carry_spread_lsb 0.04 1e-6}
+} -result ok
+
+test post-trim-spread-kind-3 {the greatest spread on kind 3 over kind 0} -body {
+    check [post trim -raw [trim_case trim_spread_kind_3 {63 1.03 8 1.045 32 0.925}]] {carry_spread_lsb 0.045 1e-6}
+} -result ok
+
 test post-trim-flat {a flat DAC has no LSB and fails} -body {
     fails [post trim -raw [trim_case trim_flat {} 0.0]]
 } -result "trim_post: the endpoint LSB is 0 A, where a positive step is needed"
@@ -688,20 +753,24 @@ foreach {name changes message} {
     negative_hot {hot_40 {hot_40 = -2.6e-3}} {hot_40 is -2.6e-3, where a positive value is needed}
 } {
     test post-trim-garbled-$name "trim fails on $name" -body {
-        fails [post trim -raw [raw_case trim_$name trim.txt [edited $trim_text $changes]]]
+        fails [post trim -raw [raw_case trim_$name codes.txt [edited $trim_text $changes]]]
     } -match glob -result "trim_post: $message"
 }
 
 test post-trim-missing {a missing raw file fails} -body {
-    fails [post trim -raw $work/none/trim.txt]
-} -match glob -result "trim_post: cannot read '*none/trim.txt'"
+    fails [post trim -raw $work/none/codes.txt]
+} -match glob -result "trim_post: cannot read '*none/codes.txt'"
 
 test post-trim-empty {an empty raw file fails} -body {
-    fails [post trim -raw [raw_case trim_empty trim.txt ""]]
-} -match glob -result "trim_post: '*trim.txt' is empty"
+    fails [post trim -raw [raw_case trim_empty codes.txt ""]]
+} -match glob -result "trim_post: '*codes.txt' is empty"
 
 test post-trim-no-folder {no -raw and no SIGNOFF_DIR fails} -body {
     fails [post trim]
 } -result "trim_post: SIGNOFF_DIR is not set and no -raw FILE was given"
+
+test post-trim-folder-without-raw {a SIGNOFF_DIR without codes.txt fails} -body {
+    fails [post trim -signoff_dir [file dirname [raw_case trim_old_name trim.txt $trim_text]]]
+} -match glob -result "trim_post: cannot read '*trim_old_name/codes.txt'"
 
 cleanupTests

@@ -18,7 +18,7 @@ Other targets:
 | Command | Result |
 |---|---|
 | `make` | every GDS (Magic), schematic netlist (xschem), bench deck, the transducer model (OpenVAF) and the bank's RC netlist under build/ |
-| `make schematic-benches` | the dc, fullscale, sweep and trim benches on the bank's schematic with `signoff sim --schematic` at every corner and sample of their rows; fails on a missed row that is not pending, and prints the Newton iterations and seconds of every operating point |
+| `make schematic-benches` | the dc, states, fullscale, sweep, trim, carry and carry_top benches on the bank's schematic with `signoff sim --schematic` at every corner and sample of their rows; fails on a missed row that is not pending. It then compares the states bench with the dc bench at one sample at tt (`bench/states_agree.tcl`) and the carry bench with the full 64-code sweep on the same 40 samples (`bench/carry_compare.tcl`), and prints the Newton iterations and seconds of every operating point |
 | `make sizing` | the sizing report: every device with its gm/ID, Vdsat and predicted σ, the node budget at every corner for trim codes 0, 32 and 63 with the full-scale compliance, the gate current, the predicted compliance, the device count and an area estimate |
 | `make fullscale` | the full-scale compliance of one unit simulated at ss_hot beside the sizing estimate |
 | `make attempts` | the stack sizings that were tried, with their worst margins and compliance |
