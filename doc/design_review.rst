@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the bank was reviewed against its specification before design work started. Each finding below has a failing case worked at the worst corner, the fix or the reason for none, and the test or run that covers it. Findings R11 to R15 came from a second review of the plan after the cascode gate was moved to vss, and R16 to R21 from a third review after the trim range was centred on code 32. Where a finding is covered by work not yet built, the issue that builds it is named. Figures before extraction come from ``make schematic-benches`` on 2026-12-19 (see the verification document).
+The plan of the bank was reviewed against its specification before design work started. Each finding below has a failing case worked at the worst corner, the fix or the reason for none, and the test or run that covers it. Findings R11 to R15 came from a second review of the plan after the cascode gate was moved to vss, R16 to R21 from a third review after the trim range was centred on code 32, and R22 to R26 from a fourth review of the short forms of the mismatch benches. Where a finding is covered by work not yet built, the issue that builds it is named. Figures before extraction come from ``make schematic-benches`` on 2026-12-19 (see the verification document).
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +117,31 @@ The plan of the bank was reviewed against its specification before design work s
      - low
      - The full-scale requirement of the node table is the compliance limit of 0.02 %.
      - ``make sizing`` full-scale line; row dem_ratio_fullscale
+   * - R22
+     - The CI budget priced the spec check alone. The three simulated faults rerun their benches after a rebuild (the halved MSB alone holds 256 trim points), and builds, spec check and faults take about 60 minutes before any stretch bench.
+     - high
+     - The whole CI is budgeted (10 minutes of builds, 30 of spec check, 10 of faults, 5 of psrr and settle, 5 of margin), and the short forms alone are not expected to close it.
+     - the CI time of a fresh clone on 8 cores, recorded with each bench's runs and points in the simulation cost document
+   * - R23
+     - A budget of 100 minutes on 2 cores eased the 60-minute limit.
+     - high
+     - The limit stays 60 minutes on the machine that runs CI, and a miss is recorded with its measured figure.
+     - the simulation cost document (CI budget of the short forms)
+   * - R24
+     - The DNL samples at tt alone miss a draw that passes 0.45 LSB at tt (-0.433 LSB) and fails at ff_cold (-0.526 LSB).
+     - medium
+     - The carry_top bench samples the two largest carries at ff_cold (rows dnl_high_mc_extreme and dnl_low_mc_extreme).
+     - carry_top bench before extraction (``make schematic-benches``, 2026-12-20): 0.195 LSB and -0.231 LSB at ff_cold (samples 14 and 9)
+   * - R25
+     - A states bench fixed at six states would hide the skipped-state fault, and with a reordered list its figures would name the wrong units.
+     - low
+     - The states bench takes its states from the sequence list, its post script keys every figure to the unit the deck records as cold, and it fails naming a unit that is never cold.
+     - tests ``states-post-five``, ``states-post-order`` and ``states-agree-swapped-units``; ``bench/states_agree.tcl`` at tt sample 1 in ``make schematic-benches``
+   * - R26
+     - A looser tolerance on the trim or carry benches could eat the 0.05 LSB tightening (a relative current error e moves a DNL by up to 400 e LSB).
+     - low
+     - Every bench keeps reltol 1e-6, the states bench included.
+     - ``[spice]`` options in ``signoff/bank.toml``; tolerance section of the verification document
 
 Findings of the design work
 ---------------------------

@@ -341,3 +341,70 @@ A fresh clone of the repository at the commit with the bank's own netlist and gm
 About 860 core-minutes went into the spec check, three fifths of them into the trim bench. signoff starts the dc runs first, so the 11-minute trim runs come last and the cores cannot be packed any closer than the core time allows.
 
 Two changes followed that run. The decks raise the gmin factor to 30 after the first point at the warm corners, which cut a point to 54 iterations at tt, 44 at ss_hot and 46 on the trim bench at tt (``signoff sim`` of the dc bench at tt, ss_hot and ff_cold and of the trim bench at tt, 2026-12-20, with figures equal to those of the run above in every printed digit). ``.ci/run`` now runs ``make test`` and ``make offsets`` beside ``signoff run``. Scaled from the costs a point of the table, the spec check needs about 590 core-minutes, about 74 minutes on 8 cores, and the whole CI about 85 minutes, which was not measured here. That is still above the 60 minutes of the budget, and on 2 cores it would take about 5 hours. The next cut is the device count: the 862 NMOS series devices of the input diode, main sink and trim units and the 976 cascode fingers make up three quarters of the bank, and merging them was tried only in the crude forms listed above.
+
+Short forms of the mismatch benches
+-----------------------------------
+
+Nine tenths of the points of that run were mismatch samples. A mismatch row needs only the points its figure reads, so the samples of the extreme corners moved to the states bench (the six states alone), the DAC samples to the carry and carry_top benches (12 and 6 codes), and the dc bench keeps its units-alone points for the samples at tt only. fullscale keeps the six states and the sweep one coarse knee sweep of 13 steps. The verification document describes the benches and the comparisons that check them against the full benches on the schematic.
+
+A fresh clone of commit 1563c48 ran ``.ci/run`` with an empty HOME on this machine's 8 cores on 2026-12-20. It ended with SIGNOFF PASS (spec 38 of 38 items) and exit 0 after 3,530 s, 58 min 50 s, within the 60 minutes of the budget by 70 s. ``make all`` took 2.6 minutes. signoff then ran LVS of the eleven cells (53 s), and its spec check ran from minute 3.5 to minute 58 (3,322 s) beside DRC and extraction (132 s and 168 s). The four layout faults took the last 51 s. ``make test`` and ``make offsets`` ran beside signoff on the same cores and ended in minute 14. The runs of the spec check, read from their folders (points from ``cost.txt``, core-minutes from the start of each deck to the end of its post script):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench after extraction
+     - Runs
+     - Points
+     - Core-minutes
+     - Seconds a point
+     - Minutes into the spec check
+   * - dc (4 corners, 40 samples at tt)
+     - 44
+     - 616
+     - 130.5
+     - 12.7
+     - 0 to 17
+   * - states (40 samples at ss_hot and ff_cold)
+     - 80
+     - 480
+     - 86.8
+     - 10.9
+     - 15 to 28
+   * - fullscale
+     - 4
+     - 24
+     - 5.8
+     - 14.6
+     - 27 to 29
+   * - sweep (12 points and one sweep a run)
+     - 4
+     - 52
+     - 11.4
+     - 13.1
+     - 27 to 31
+   * - trim
+     - 4
+     - 256
+     - 58.7
+     - 13.8
+     - 28 to 45
+   * - carry (40 samples at tt)
+     - 40
+     - 480
+     - 89.2
+     - 11.2
+     - 29 to 49
+   * - carry_top (40 samples at ff_cold)
+     - 40
+     - 240
+     - 46.8
+     - 11.7
+     - 47 to 54
+   * - total
+     - 216
+     - 2,148
+     - 429
+     - 12.0
+     - 54
+
+signoff starts the runs in the order of the rows, so the four trim runs of 64 points (about 15 minutes each) start in the middle and the short carry runs fill the cores behind them. A point took 41 to 79 Newton iterations on average in most groups of bench and corner, 104 on the fullscale bench at ss_hot, 123 a code on the trim bench at ss_cold and 150 to 165 on the sweep bench at tt (``bench/cost.tcl`` on the run folders). With eight runs at once that cost 8 s to 17 s a point, about 0.2 s an iteration, and up to 35 s for the dc runs at ss_cold and ff_cold that shared the cores with ``make test``. The short forms cut the points from 4,680 to 2,148 and the spec check from 7,453 s to 3,322 s, but the seconds a point stayed where they were, so the spec check alone took 55 minutes against the 30 of the budget, and the three simulated faults and the psrr and settle benches do not fit. On 2 cores the same CI would take about 3.6 hours (429 core-minutes of spec check alone), far outside the budget, which was expected and is recorded here as a miss. The next levers are the cost of the later points of a run and a leaner netlist.
