@@ -94,15 +94,28 @@ proc dc_post::figures {entries sequence path} {
         leak_hot_na %.4f [expr {$leak_hot * 1e9}] \
         leak_cold_na %.4f [expr {$leak_cold * 1e9}]]
 
+    lappend figures {*}[dc_post::deviations $cold]
+    lappend figures {*}[dc_post::node_figures $entries]
+    return $figures
+}
+
+# each unit's current against the mean of the others
+proc dc_post::deviations {cold} {
+    set units [dict size $cold]
+    set figures {}
     set cold_total [tcl::mathop::+ {*}[dict values $cold]]
     dict for {unit current} $cold {
         set others [expr {($cold_total - $current) / ($units - 1)}]
         lappend figures dev${unit}_pct %.6f [expr {($current / $others - 1) * 100}]
     }
+    return $figures
+}
 
-    # node voltages at state 1
+# node voltages at state 1
+proc dc_post::node_figures {entries} {
+    variable units
     set vdd [raw::positive $entries v_vdd]
-    lappend figures iref_headroom_mv %.3f [expr {($vdd - [dict get $entries v_iref]) * 1e3}]
+    set figures [list iref_headroom_mv %.3f [expr {($vdd - [dict get $entries v_iref]) * 1e3}]]
     for {set unit 1} {$unit <= $units} {incr unit} {
         lappend figures x${unit}_mv %.3f [expr {[dict get $entries v_x$unit] * 1e3}]
     }

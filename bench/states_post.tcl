@@ -1,8 +1,7 @@
 # usage: tclsh bench/states_post.tcl ?-raw FILE?
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here raw.tcl]
-source [file join $here ratio.tcl]
+source [file join $here dc_post.tcl]
 
 namespace eval states_post {
     variable units 6
@@ -68,21 +67,8 @@ proc states_post::figures {entries path} {
         ic_ma %.6f [expr {$cold_sum / $states * 1e3}] \
         ih_ma %.6f [expr {$hot_sum / $states * 1e3}] \
         ratio_err_pct %.6f [ratio::error_pct [expr {$hot_sum / $cold_sum}] [ratio::nominal $cold]]]
-    set cold_total [tcl::mathop::+ {*}[dict values $cold]]
-    dict for {unit current} $cold {
-        set others [expr {($cold_total - $current) / ($units - 1)}]
-        lappend figures dev${unit}_pct %.6f [expr {($current / $others - 1) * 100}]
-    }
-
-    # node voltages at state 1
-    set vdd [raw::positive $entries v_vdd]
-    lappend figures iref_headroom_mv %.3f [expr {($vdd - [dict get $entries v_iref]) * 1e3}]
-    for {set unit 1} {$unit <= $units} {incr unit} {
-        lappend figures x${unit}_mv %.3f [expr {[dict get $entries v_x$unit] * 1e3}]
-    }
-    lappend figures xref_mv %.3f [expr {[dict get $entries v_xref] * 1e3}]
-    lappend figures line_mv %.3f [expr {[dict get $entries v_line] * 1e3}]
-    lappend figures sink_vds_mv %.3f [expr {[dict get $entries v_sink] * 1e3}]
+    lappend figures {*}[dc_post::deviations $cold]
+    lappend figures {*}[dc_post::node_figures $entries]
     return $figures
 }
 
