@@ -408,3 +408,5 @@ A fresh clone of commit 1563c48 ran ``.ci/run`` with an empty HOME on this machi
      - 54
 
 signoff starts the runs in the order of the rows, so the four trim runs of 64 points (about 15 minutes each) start in the middle and the short carry runs fill the cores behind them. A point took 41 to 79 Newton iterations on average in most groups of bench and corner, 104 on the fullscale bench at ss_hot, 123 a code on the trim bench at ss_cold and 150 to 165 on the sweep bench at tt (``bench/cost.tcl`` on the run folders). With eight runs at once that cost 8 s to 17 s a point, about 0.2 s an iteration, and up to 35 s for the dc runs at ss_cold and ff_cold that shared the cores with ``make test``. The short forms cut the points from 4,680 to 2,148 and the spec check from 7,453 s to 3,322 s, but the seconds a point stayed where they were, so the spec check alone took 55 minutes against the 30 of the budget, and the three simulated faults and the psrr and settle benches do not fit. On 2 cores the same CI would take about 3.6 hours (429 core-minutes of spec check alone), far outside the budget, which was expected and is recorded here as a miss. The next levers are the cost of the later points of a run and a leaner netlist.
+
+A second fresh clone, of commit b9232ed (the same benches, with the documents and a shared post-script procedure added), ran ``.ci/run`` the same way after the first and ended with SIGNOFF PASS and exit 0 after 3,578 s, 59 min 38 s, 22 s inside the budget. Its spec check took 3,398 s and 443 core-minutes (dc 147.7, states 97.9, fullscale 4.8, sweep 11.8, trim 58.0, carry 78.6 and carry_top 44.5), 3 % more than the first on the same points. The two runs printed the same figures to within one unit of the last digit, because Magic numbers the pieces of the resistance networks differently in each build of ``build/rc/bank.spice``. With 22 s to 70 s to spare in two runs, the CI closes within 60 minutes on 8 cores, but only just, and a slower machine or any added run will not fit.
