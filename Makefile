@@ -124,10 +124,14 @@ TAPS := guard_ring guard_ring_ptap
 lvs-taps: $(TAPS:%=build/gds/%.gds) $(TAPS:%=build/netlist/%.spice)
 	tclsh check/tap_lvs.tcl $(TAPS)
 
-check-rings: $(GDS)
+# a cell with mirror arrays is compared with its schematic netlist
+ARRAYED := $(foreach cell,$(CELLS),$(if $(filter-out 0,$(word 1,$(RINGS_$(cell)))),$(cell)))
+
+check-rings: $(GDS) $(ARRAYED:%=build/netlist/%.spice)
 	@status=0; \
 	$(foreach cell,$(CELLS),$(PYTHON_EXE) check/rings.py --arrays $(word 1,$(RINGS_$(cell))) \
-	    --rings $(word 2,$(RINGS_$(cell))) build/gds/$(cell).gds || status=1; ) \
+	    --rings $(word 2,$(RINGS_$(cell))) $(if $(filter $(cell),$(ARRAYED)),--netlist build/netlist/$(cell).spice) \
+	    build/gds/$(cell).gds || status=1; ) \
 	exit $$status
 
 sizing:

@@ -1,6 +1,9 @@
 import argparse
 import os
+import re
+import statistics
 import sys
+from collections import Counter
 
 import klayout.db as db
 
@@ -37,6 +40,7 @@ CONTACT_GAP = 0.40
 CORNER_GAP = 0.55
 CORNER_REACH = 0.17
 OPEN_FILL = 0.5
+PLACE_TOLERANCE = 0.01
 
 # Gate-bearing islands up to ARRAY_GAP apart belong to one array. Ring
 # contacts up to CONTACT_GAP apart along a side make one row, because Magic
@@ -45,12 +49,16 @@ OPEN_FILL = 0.5
 # legs at most CORNER_REACH: the rings of lib/guard_ring.tcl turn within
 # 0.51 um with one leg below 0.09 um, and a missing corner cut leaves both
 # legs at least 0.26 um long. An open tap shape that fills less than
-# OPEN_FILL of its bounding box is taken for a broken ring.
+# OPEN_FILL of its bounding box is taken for a broken ring. The generators
+# place cells on a 0.005 um grid, so an island centre may stand 0.0025 um
+# off its line; PLACE_TOLERANCE allows four times that.
 
-DIRECTIONS = [
-    (-1, 0, "left"), (1, 0, "right"), (0, -1, "lower"), (0, 1, "upper"),
-    (-1, -1, "lower left"), (1, -1, "lower right"), (-1, 1, "upper left"), (1, 1, "upper right"),
-]
+# kit transistors of a schematic netlist
+MOS_MODELS = {
+    "sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos",
+    "sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos",
+}
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class Fail(Exception):
@@ -73,6 +81,9 @@ class Geometry:
 
     def centre(self, box):
         return self.point((box.left + box.right) / 2, (box.bottom + box.top) / 2)
+
+    def nanometres(self, value):
+        return int(round(value * self.dbu * 1000))
 
     def span(self, box):
         return f"{self.point(box.left, box.bottom)}-{self.point(box.right, box.top)}"
@@ -116,6 +127,116 @@ def read_layout(path):
         names = ", ".join(sorted(cell.name for cell in tops))
         raise Fail(f"{path} has {len(tops)} top cells ({names})")
     return layout, tops[0]
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not match:
+        return None
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def read_netlist(path, top_name):
+    """gate fingers of the subcircuit top_name, flattened, by type and the
+    width and length of one finger in nm: all of them, and those whose gate
+    lies on a rail, which is any net that is the body of a transistor"""
+    if not os.path.exists(path):
+        raise Fail(f"netlist {path} is missing")
+    if not os.path.isfile(path):
+        raise Fail(f"netlist {path} is not a file")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise Fail(f"netlist {path} could not be read ({error})")
+    if not text.strip():
+        raise Fail(f"netlist {path} is empty")
+
+    # continuation lines join the line before
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+"):
+            if not lines:
+                raise Fail(f"netlist {path} line {number} continues no line")
+            lines[-1][1] += " " + line[1:]
+        else:
+            lines.append([number, line])
+
+    subcircuits = {}
+    current = None
+    for number, line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and current is None:
+            current = {"ports": words[2:], "lines": []}
+            subcircuits[words[1]] = current
+        elif head == ".ends" and current is not None:
+            current = None
+        elif head == ".end" and current is None:
+            break
+        elif head.startswith("x") and current is not None:
+            current["lines"].append((number, words))
+        else:
+            raise Fail(f"netlist {path} line {number} is not understood: {line.strip()[:60]}")
+    if current is not None:
+        raise Fail(f"netlist {path} ends inside a subcircuit")
+    if top_name not in subcircuits:
+        raise Fail(f"netlist {path} has no subcircuit {top_name}")
+
+    devices = []
+
+    def walk(name, multiplier, nets, prefix, depth):
+        if depth > 20:
+            raise Fail(f"netlist {path}: subcircuit {name} calls itself")
+        for number, words in subcircuits[name]["lines"]:
+            parameters = {}
+            positional = []
+            for word in words[1:]:
+                if "=" in word:
+                    key, _, value = word.partition("=")
+                    parameters[key.lower()] = value
+                else:
+                    positional.append(word)
+            if not positional:
+                raise Fail(f"netlist {path} line {number} names no model")
+            model = positional[-1]
+            nodes = [nets.get(node, prefix + node) for node in positional[:-1]]
+            values = {}
+            for key in ("m", "ng", "w", "l"):
+                if key in parameters:
+                    values[key] = spice_number(parameters[key])
+                    if values[key] is None or values[key] <= 0:
+                        raise Fail(f"netlist {path} line {number}: {key}={parameters[key]} is no positive number")
+            count = values.get("m", 1.0)
+            if count != int(count):
+                raise Fail(f"netlist {path} line {number}: m={parameters['m']} is no whole number")
+            if model in MOS_MODELS:
+                if len(nodes) != 4 or "w" not in values or "l" not in values:
+                    raise Fail(f"netlist {path} line {number}: a transistor needs four nodes, w and l")
+                split = values.get("ng", 1.0)
+                if split != int(split):
+                    raise Fail(f"netlist {path} line {number}: ng={parameters['ng']} is no whole number")
+                size = (MOS_MODELS[model], int(round(values["w"] / split * 1e9)), int(round(values["l"] * 1e9)))
+                devices.append((size, nodes[1], nodes[3], int(count) * int(split) * multiplier))
+            elif model in subcircuits:
+                ports = subcircuits[model]["ports"]
+                if len(nodes) != len(ports):
+                    raise Fail(f"netlist {path} line {number}: {len(nodes)} nodes for the {len(ports)} ports of {model}")
+                walk(model, multiplier * int(count), dict(zip(ports, nodes)), f"{prefix}{words[0]}.", depth + 1)
+            else:
+                raise Fail(f"netlist {path} line {number}: model {model} is no kit transistor and no subcircuit")
+
+    walk(top_name, 1, {}, "", 0)
+    rails = {body for size, gate, body, count in devices}
+    fingers = Counter()
+    railed = Counter()
+    for size, gate, body, count in devices:
+        fingers[size] += count
+        if gate in rails:
+            railed[size] += count
+    return fingers, railed
 
 
 def flat_region(layout, top, name):
@@ -318,6 +439,50 @@ def find_rings(geometry, tap, metal1, cont):
     return closed
 
 
+def gate_records(gates, active_gates, sd, nwell, rail_poly):
+    """every gate with its box, type, the width and length of its channel and
+    whether its poly lies on a rail; a gate with source and drain above and
+    below it has its width along x"""
+    vertical = {key(polygon.bbox()) for polygon in gates.overlapping(sd.moved(0, 1)).overlapping(sd.moved(0, -1)).each()}
+    horizontal = {key(polygon.bbox()) for polygon in gates.overlapping(sd.moved(1, 0)).overlapping(sd.moved(-1, 0)).each()}
+    pmos = {key(polygon.bbox()) for polygon in gates.overlapping(nwell).each()}
+    active = {key(polygon.bbox()) for polygon in active_gates.each()}
+    railed = {key(polygon.bbox()) for polygon in gates.overlapping(rail_poly).each()}
+    records = []
+    for polygon in gates.each():
+        box = polygon.bbox()
+        name = key(box)
+        kind = "pmos" if name in pmos else "nmos"
+        if (name in vertical) == (name in horizontal):
+            size = (kind, None, None)
+        elif name in vertical:
+            size = (kind, box.width(), box.height())
+        else:
+            size = (kind, box.height(), box.width())
+        records.append({"box": box, "size": size, "active": name in active, "railed": name in railed})
+    return records
+
+
+def assign_gates(islands, records, bucket):
+    """the gates of each island, found through a grid of buckets"""
+    buckets = {}
+    for index, island in enumerate(islands):
+        box = island["box"]
+        for column in range(box.left // bucket, box.right // bucket + 1):
+            for row in range(box.bottom // bucket, box.top // bucket + 1):
+                buckets.setdefault((column, row), []).append(index)
+    for record in records:
+        centre = record["box"].center()
+        for index in buckets.get((centre.x // bucket, centre.y // bucket), []):
+            island = islands[index]
+            if island["box"].contains(centre) and island["polygon"].inside(centre):
+                island["records"].append(record)
+                island["gates"].append(record["size"][1:])
+                break
+    for island in islands:
+        island["gates"] = [(0, 0) if size[0] is None else size for size in island["gates"]]
+
+
 def clusters(islands, gap):
     """islands whose boxes are at most gap apart, as lists of indices"""
     grown = db.Region()
@@ -332,10 +497,10 @@ def clusters(islands, gap):
 
 
 def grid_lines(spans):
-    """line index of each span along one axis: a span joins a line when its
-    centre lies within the line or a centre of the line lies within the span;
-    an index is left empty where the gap between two lines could hold the
-    smallest span with the smallest gap on both sides"""
+    """line index of each span along one axis: a span joins a line when it
+    overlaps the line or a centre of the line lies within the span; an index
+    is left empty where the gap between two lines could hold the smallest
+    span with the smallest gap on both sides"""
     order = sorted(range(len(spans)), key=lambda index: spans[index][0] + spans[index][1])
     lines = []
     member = [0] * len(spans)
@@ -344,7 +509,7 @@ def grid_lines(spans):
         middle = low + high
         if lines:
             line = lines[-1]
-            if 2 * line["low"] <= middle <= 2 * line["high"] or 2 * low <= line["last"]:
+            if low < line["high"] or 2 * low <= line["last"]:
                 line["low"] = min(line["low"], low)
                 line["high"] = max(line["high"], high)
                 line["last"] = middle
@@ -368,8 +533,47 @@ def grid_lines(spans):
     return [position[line] for line in member], {position[k]: middles[k] for k in range(len(lines))}
 
 
+def line_place(middles, index):
+    """middle of a line, or where a missing one would lie between or beyond its neighbours"""
+    if index in middles:
+        return middles[index]
+    below = sorted(known for known in middles if known < index)
+    above = sorted(known for known in middles if known > index)
+    if below and above:
+        low, high = below[-1], above[0]
+        return middles[low] + (middles[high] - middles[low]) * (index - low) / (high - low)
+    near = below[-2:] if below else above[:2]
+    if len(near) < 2:
+        return middles[near[0]]
+    step = (middles[near[1]] - middles[near[0]]) / (near[1] - near[0])
+    return middles[near[0]] + step * (index - near[0])
+
+
+def pitch_fit(middles):
+    """largest distance of a line from the pitch, with the line and the pitch;
+    the pitch and its origin are medians, so that one displaced line is the
+    one named"""
+    indices = sorted(middles)
+    if len(indices) < 3:
+        return 0.0, None, None
+    pitch = statistics.median((middles[high] - middles[low]) / (high - low) for low, high in zip(indices, indices[1:]))
+    origin = statistics.median(middles[index] - pitch * index for index in indices)
+    worst = max(indices, key=lambda index: (abs(middles[index] - origin - pitch * index), -index))
+    return abs(middles[worst] - origin - pitch * worst), worst, pitch
+
+
+def signature(island):
+    return (len(island["gates"]), tuple(sorted(island["gates"])))
+
+
+def size_text(geometry, size):
+    width, length = size
+    return f"W {geometry.number(width)} um and L {geometry.number(length)} um"
+
+
 def check_grid(geometry, array):
     islands = array["islands"]
+    name = f"mirror array at {geometry.span(array['box'])} um"
     columns, column_middles = grid_lines([(island["box"].left, island["box"].right) for island in islands])
     rows, row_middles = grid_lines([(island["box"].bottom, island["box"].top) for island in islands])
 
@@ -378,22 +582,93 @@ def check_grid(geometry, array):
         slot = (columns[index], rows[index])
         if slot in slots:
             where = geometry.point(column_middles[slot[0]], row_middles[slot[1]])
-            raise Fail(f"mirror array at {geometry.span(array['box'])} um: two diffusion islands share the grid slot at {where} um")
+            raise Fail(f"{name}: two diffusion islands share the grid slot at {where} um")
         slots[slot] = index
 
-    active = sorted(
-        (index for index, island in enumerate(islands) if island["active"]),
-        key=lambda index: (rows[index], columns[index]),
-    )
-    for index in active:
-        for step_column, step_row, direction in DIRECTIONS:
-            if (columns[index] + step_column, rows[index] + step_row) not in slots:
-                where = geometry.centre(islands[index]["box"])
-                raise Fail(f"mirror array at {geometry.span(array['box'])} um: no dummy in the {direction} slot "
-                           f"next to the active cell at {where} um")
+    # the dummy ring is the rectangle of positions one step outside the active cells
+    active = [slot for slot, index in slots.items() if islands[index]["active"]]
+    left = min(column for column, row in active) - 1
+    right = max(column for column, row in active) + 1
+    bottom = min(row for column, row in active) - 1
+    top = max(row for column, row in active) + 1
+
+    def position(column, row):
+        vertical = "lower" if row == bottom else "upper" if row == top else ""
+        horizontal = "left" if column == left else "right" if column == right else ""
+        if vertical and horizontal:
+            kind = f"{vertical} {horizontal} corner"
+        elif vertical:
+            kind = f"{vertical} edge"
+        elif horizontal:
+            kind = f"{horizontal} side"
+        else:
+            kind = "spare"
+        where = geometry.point(line_place(column_middles, column), line_place(row_middles, row))
+        return f"the {kind} position {where} um"
+
+    rectangle = [(column, row) for row in range(bottom, top + 1) for column in range(left, right + 1)]
+    for column, row in rectangle:
+        if (column, row) not in slots:
+            raise Fail(f"{name}: no dummy at {position(column, row)}")
+
+    # every dummy holds the gates of its position's kind: a ring row one finger
+    # of a stack's size, a side stack or spare the gates of an active stack
+    stacks = Counter(signature(islands[slots[slot]]) for slot in active)
+    reference = min(stacks, key=lambda kind: (-stacks[kind], -kind[0], kind[1]))
+    count, sizes = reference
+    for column, row in rectangle:
+        island = islands[slots[(column, row)]]
+        if island["active"]:
+            continue
+        held = signature(island)
+        if row in (bottom, top):
+            if held[0] != 1:
+                raise Fail(f"{name}: the dummy at {position(column, row)} holds {held[0]} gates, "
+                           "where a ring row holds one")
+            if held[1][0] not in sizes:
+                raise Fail(f"{name}: the dummy at {position(column, row)} holds a gate of "
+                           f"{size_text(geometry, held[1][0])}, which no active stack holds")
+        elif held[0] != count:
+            raise Fail(f"{name}: the dummy at {position(column, row)} holds "
+                       f"{plural(held[0], 'gate')}, where an active stack holds {count}")
+        elif held != reference:
+            other = sorted(set(held[1]) - set(sizes)) or sorted(set(held[1]))
+            raise Fail(f"{name}: the dummy at {position(column, row)} holds a gate of "
+                       f"{size_text(geometry, other[0])}, unlike the gates of an active stack")
+
+    # every island on its column and row, the columns and the stack rows on a
+    # pitch, and both ring rows as far from the stack rows next to them
+    tolerance = geometry.units(PLACE_TOLERANCE)
+    members = {}
+    for index, island in enumerate(islands):
+        box = island["box"]
+        members.setdefault(("column", columns[index]), []).append((index, (box.left + box.right) / 2))
+        members.setdefault(("row", rows[index]), []).append((index, (box.bottom + box.top) / 2))
+    medians = {line: statistics.median(centre for index, centre in entries) for line, entries in members.items()}
+    offsets = [(abs(centre - medians[line]), line[0], index)
+               for line, entries in members.items() for index, centre in entries]
+    offset, axis, index = max(offsets, key=lambda entry: (entry[0], entry[1] == "row", -entry[2]))
+    if offset > tolerance:
+        raise Fail(f"{name}: the cell at {geometry.centre(islands[index]['box'])} um stands "
+                   f"{geometry.number(offset)} um off its {axis}")
+
+    column_lines = {line: middle for (axis, line), middle in medians.items() if axis == "column"}
+    stack_lines = {line: middle for (axis, line), middle in medians.items() if axis == "row" and bottom < line < top}
+    for lines, what in ((column_lines, "column"), (stack_lines, "stack row")):
+        miss, line, pitch = pitch_fit(lines)
+        if miss > tolerance:
+            where = f"x = {geometry.number(lines[line])}" if what == "column" else f"y = {geometry.number(lines[line])}"
+            raise Fail(f"{name}: the {what} at {where} um stands {geometry.number(miss)} um off the "
+                       f"{geometry.number(abs(pitch))} um pitch of the {what}s")
+    row_lines = {line: middle for (axis, line), middle in medians.items() if axis == "row"}
+    lower = row_lines[bottom + 1] - row_lines[bottom]
+    upper = row_lines[top] - row_lines[top - 1]
+    if abs(upper - lower) > tolerance:
+        raise Fail(f"{name}: the ring rows stand {geometry.number(lower)} um below and "
+                   f"{geometry.number(upper)} um above the stack rows next to them")
 
 
-def check(layout, top, expected_arrays, expected_rings):
+def check(layout, top, expected_arrays, expected_rings, netlist=None):
     geometry = Geometry(layout.dbu)
     top.flatten(True)
 
@@ -410,12 +685,14 @@ def check(layout, top, expected_arrays, expected_rings):
     rail_sd, rail_poly = rail_regions(layout, top)
     dummy_gates = gates.overlapping(rail_poly).not_interacting(sd - rail_sd)
     active_gates = gates - dummy_gates
+    records = gate_records(gates, active_gates, sd, nwell, rail_poly)
     islands = []
     active_keys = {key(polygon.bbox()) for polygon in activ.overlapping(active_gates).each()}
     for polygon in activ.overlapping(gates).each():
         box = polygon.bbox()
-        islands.append({"box": box, "active": key(box) in active_keys})
+        islands.append({"box": box, "polygon": polygon, "active": key(box) in active_keys, "gates": [], "records": []})
     islands.sort(key=lambda island: key(island["box"]))
+    assign_gates(islands, records, geometry.units(ARRAY_GAP))
 
     # guard rings
     tap = (((sd & nwell) - psd) + ((sd & psd) - nwell)).merged()
@@ -488,10 +765,41 @@ def check(layout, top, expected_arrays, expected_rings):
     for array in arrays:
         check_grid(geometry, array)
 
+    # active gates of every array against the schematic, all of them and
+    # those with the gate on a rail, counting the same sizes drawn elsewhere
+    # in the cell, because the netlist does not tell which devices the arrays
+    # hold
+    if arrays and netlist is None:
+        raise Fail("no schematic netlist was given to count the active gates of the mirror arrays against")
+    fingers, railed = read_netlist(netlist, top.name) if netlist is not None else (Counter(), Counter())
+    drawn = Counter(record["size"] for record in records if record["active"])
+    drawn_railed = Counter(record["size"] for record in records if record["active"] and record["railed"])
+    compared = 0
+    for array in arrays:
+        name = f"mirror array at {geometry.span(array['box'])} um"
+        sizes = sorted({record["size"] for island in array["islands"] if island["active"] for record in island["records"]},
+                       key=lambda size: (size[0], size[1] or 0, size[2] or 0))
+        for size in sizes:
+            if size[1] is None:
+                where = min(record["box"].center() for island in array["islands"] for record in island["records"]
+                            if record["active"] and record["size"] == size)
+                raise Fail(f"{name}: the active gate at {geometry.point(where.x, where.y)} um "
+                           "has no source and drain on opposite sides")
+            nanometres = (size[0], geometry.nanometres(size[1]), geometry.nanometres(size[2]))
+            gates = f"active {size[0]} gates of {size_text(geometry, size[1:])}"
+            if drawn[size] != fingers[nanometres]:
+                raise Fail(f"{name}: {drawn[size]} {gates} are drawn in the cell, "
+                           f"where its schematic netlist holds {fingers[nanometres]}")
+            if drawn_railed[size] != railed[nanometres]:
+                raise Fail(f"{name}: {drawn_railed[size]} {gates} have their gate on a rail in the cell, "
+                           f"where its schematic netlist has {railed[nanometres]}")
+            compared += fingers[nanometres]
+
     if arrays:
         active = sum(island["active"] for array in arrays for island in array["islands"])
         total = sum(len(array["islands"]) for array in arrays)
-        summary = f"{plural(len(arrays), 'mirror array')} ({active} active, {total - active} dummy cells) with full dummy rings"
+        summary = (f"{plural(len(arrays), 'mirror array')} ({active} active, {total - active} dummy cells) "
+                   f"with full dummy rings on pitch, {compared} active gates as in the schematic")
     else:
         summary = "no mirror array"
     summary += ", " + (plural(len(rings), "closed guard ring") if rings else "no guard ring")
@@ -515,6 +823,7 @@ def main(argv):
     )
     parser.add_argument("--arrays", type=count, required=True, help="mirror arrays the cell must hold")
     parser.add_argument("--rings", type=count, required=True, help="guard rings the cell must hold")
+    parser.add_argument("--netlist", help="schematic netlist of the cell, with a subcircuit of its name")
     parser.add_argument("gds", help="GDS file with one top cell")
     options = parser.parse_args(argv)
 
@@ -538,7 +847,7 @@ def run(options):
     try:
         layout, top = read_layout(options.gds)
         name = top.name
-        summary = check(layout, top, options.arrays, options.rings)
+        summary = check(layout, top, options.arrays, options.rings, options.netlist)
     except Fail as failure:
         return f"{name} fail: {failure}", 1
     except Exception as error:

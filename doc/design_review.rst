@@ -177,3 +177,38 @@ Three faults of the plan were found while the bank's benches were built, and a f
      - high
      - The rows of the unit array meet only in TopMetal2 stripes over the two outer columns on each side, the wide buses stop at the column edges, the NMOS array takes a Metal4 rail at its sides, and the benches run with KLU and ``rshunt=1e13``. The same bank extracts to 34,963 resistors and takes 6.1 s at 35 iterations (0.17 s an iteration).
      - layout document (mirror array); simulation cost document
+
+Findings of the layout check review
+-----------------------------------
+
+The layout check (``check/rings.py``) was run on copies of the built GDS with faults drawn at random and at chosen places. Every guard-ring cut was caught (12 of 12, tap, Metal1 or contacts alone, at sides and corners, in all four arrays). The dummy test, which only asked for the eight neighbours of each active cell, missed four kinds of fault in 14 of 34 layouts. Each kind is now drawn by ``tests/cases/rings/edit.py`` on copies of the built cells and tested in ``tests/rings.test``, where every case fails the check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A side dummy stack with the poly of one or more of its fingers removed and its island left in place (1 of 6 gates in the unit array, 1 of 2 in the NMOS array, 1 of 4 in the mirror array) passed, because an island with any gate counted as a complete dummy.
+     - medium
+     - A side dummy or spare must hold the gates of the most common active stack, and a dummy in the top or bottom ring row one gate of a stack's size.
+     - ``rings_built`` fingers cases (one gate cut at the side stack next to the lower left corner, in the middle of the left side and in the middle of the right side, and all but one cut) on the mirror, unit and NMOS arrays and both arrays of the bank, ``rings_kind-1`` to ``-5``, faults ``short_side_stack`` and ``short_side_stack_bank``
+   * - L2
+     - A dummy removed at an outer position with no active neighbour passed: the four corners of each array, and the side stacks next to the corners in the unit array and the bank's PMOS array, whose corners hold spares.
+     - medium
+     - The dummy ring is the full rectangle of positions one step outside the active cells, corners included, and every position inside it must be occupied.
+     - ``rings_built`` removed cases (four corners of the mirror, unit and NMOS arrays and of both arrays of the bank, the side stacks next to the lower left and upper right corners of the unit array and the bank's PMOS array), ``rings_array-2`` to ``-7``
+   * - L3
+     - A one-finger dummy moved up to 0.9 µm toward the ring, off its grid position, passed, because no pitch was checked.
+     - low
+     - Every island centre lies within 0.01 µm of its column and row, the columns and stack rows lie on a pitch, and both ring rows stand equally far from the stack rows.
+     - ``rings_built`` moved cases (the lower left corner finger moved out by 0.9 µm and 0.02 µm, the middle finger of the top row moved up by 0.355 µm and 0.02 µm) on the mirror, unit and NMOS arrays, ``rings_tolerance-11`` to ``-27``
+   * - L4
+     - A strap from a dummy's gate to the active gate line with the rail tie kept shorts the gate line to the rail. The mirror array read it as 2 active and 16 dummy cells instead of 4 and 14 and passed. In the unit and NMOS arrays the active count did not change at all.
+     - low
+     - The active gates of each size in the cell, all of them and those whose gate lies on a rail, are compared with the fingers of the flattened schematic netlist, where a rail is any body net. LVS of the bank finds the short as well.
+     - ``rings_built`` strap cases on the mirror, unit and NMOS arrays and on each array of the bank, ``rings_netlist-1`` to ``-16``

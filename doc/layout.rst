@@ -289,10 +289,31 @@ Guard rings
 Layout check
 ------------
 
-``check/rings.py`` runs in KLayout Python on a built GDS and reads nothing else. ``make check-rings`` runs it on every cell with the number of mirror arrays and guard rings the cell must hold, which the Makefile gives.
+``check/rings.py`` runs in KLayout Python on a built GDS and, for a cell with mirror arrays, on the cell's schematic netlist from xschem. ``make check-rings`` runs it on every cell with the number of mirror arrays and guard rings the cell must hold, which the Makefile gives.
 
-Gates are GatPoly over Activ. KLayout's netlist extraction joins diffusion, contacts and every metal and via, a rail net is one that touches tap diffusion, and a gate is a dummy when its poly and its source and drain lie on rail nets. Gate islands inside one ring hole and at most 10 µm apart form a cluster, and a cluster with an active gate over two columns and two rows or more is a mirror array. Columns and rows come from the island extents, and each of the eight grid neighbours of an active island must be occupied. A guard ring is a tap polygon with one hole whose Metal1 closes a loop over it and whose contacts lie at most 0.40 µm apart along each side (Magic leaves 0.18 µm between cuts and 0.52 µm where one is missing), with at most 0.55 µm around a corner. The array must lie inside the hole.
+Gates are GatPoly over Activ. KLayout's netlist extraction joins diffusion, contacts and every metal and via, a rail net is one that touches tap diffusion, and a gate is a dummy when its poly and its source and drain lie on rail nets. A gate's width is its side along the source and drain. Gate islands inside one ring hole and at most 10 µm apart form a cluster, and a cluster with an active gate over two columns and two rows or more is a mirror array. Columns and rows come from the island extents. A guard ring is a tap polygon with one hole whose Metal1 closes a loop over it and whose contacts lie at most 0.40 µm apart along each side (Magic leaves 0.18 µm between cuts and 0.52 µm where one is missing), with at most 0.55 µm around a corner. The array must lie inside the hole.
 
-It fails on a missing, empty or unreadable GDS, on a file with no or several top cells, on a count of arrays or rings other than the expected one, and on a crash. Its faults are the ``[[fault]]`` entries ``deleted_dummy`` (the fourth dummy of the top ring row not drawn) and ``deleted_ring_segment`` (the left side of every ntap ring not drawn) in ``signoff/bank.toml``, both caught by ``make check-rings`` on the unit array, and ``deleted_dummy_bank`` and ``deleted_ring_segment_bank``, the same patches caught on the bank, which must hold two mirror arrays and two guard rings.
+Each array must pass these rules, in this order:
 
-The check only tests that a grid position is occupied, so a one-finger dummy in place of a stack passes, and any rail net counts, not only the array's own. A cluster without an active device is not an array. A ring that is not a rectangle is checked for contacts by merging them within 0.40 µm in every direction, which misses a lone missing corner contact there.
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Rule
+     - What must hold
+   * - dummy ring
+     - Every grid position of the rectangle one position outside the active cells is occupied, corners included, and so is every position inside it.
+   * - dummy kind
+     - A dummy in the top or bottom row of the rectangle holds one gate of a size that an active stack holds. A side dummy or a spare holds the gates of the most common active stack, the same number and the same widths and lengths.
+   * - placement
+     - Every island centre lies within 0.01 µm of the median of its column and of its row. The columns, and the rows that hold stacks, lie on a pitch within 0.01 µm (pitch and origin are medians, so one displaced line is the one named), and both ring rows stand equally far from the stack rows next to them within 0.01 µm.
+   * - device count
+     - For every gate size (type, finger width and length) of an active gate in the array, the active gates of that size in the whole cell equal the fingers (``ng`` times ``m``) of that size in the flattened schematic netlist, and so do the ones whose gate lies on a rail, where a rail of the schematic is any net that is the body of a transistor.
+
+The generators place cells on a 0.005 µm grid, so the 0.01 µm tolerance is two grid steps. The device count counts the sizes over the whole cell because the netlist does not say which devices an array holds. It is what catches a gate line shorted to a rail: in the default mirror array the diode-connected devices then read as dummies (8 active gates against 16), and in the unit and NMOS arrays the mirror gates read as gates on a rail (488 and 862 against none).
+
+It fails on a missing, empty or unreadable GDS, on a file with no or several top cells, on a count of arrays or rings other than the expected one, on a missing, empty or unparsed netlist (a line other than a comment, ``.subckt``, ``.ends``, ``.end`` or an X instance of a kit transistor or of a subcircuit in the file, a parameter that is no number, an instance whose node count differs from its subcircuit's ports), on a cell with arrays and no netlist, and on a crash. Its faults in ``signoff/bank.toml`` are ``deleted_dummy`` (the fourth dummy of the top ring row not drawn), ``deleted_ring_segment`` (the left side of every ntap ring not drawn) and ``short_side_stack`` (one left side stack of the unit array drawn with one mirror finger, five gates against six), all caught by ``make check-rings`` on the unit array, and ``deleted_dummy_bank``, ``deleted_ring_segment_bank`` and ``short_side_stack_bank``, the same patches caught on the bank, which must hold two mirror arrays and two guard rings.
+
+Faults drawn on copies of the built cells by ``tests/cases/rings/edit.py`` are tested in ``tests/rings.test`` (``rings_built``): side stacks with one gate cut and with all but one cut, corner and side dummies removed, ring row fingers moved 0.02 µm, 0.355 µm and 0.9 µm toward the ring, and a gate line strapped to a dummy's gate, on the three arrays and on both arrays of the bank.
+
+Any rail net counts, not only the array's own. A cluster without an active device is not an array. Both ring rows moved outward by the same amount pass, as does an array drawn on any uniform pitch, because the check knows no pitch of its own. The device count compares sizes, not connections, so a swap of two nets between devices of the same size is left to LVS. A ring that is not a rectangle is checked for contacts by merging them within 0.40 µm in every direction, which misses a lone missing corner contact there.

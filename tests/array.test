@@ -553,14 +553,16 @@ proc rings {args} {
     return [list $status $output]
 }
 
-# 431 active cells, and 96 dummies from the 92 ring positions of 17 x 31 less 15 x 29
-# and the 4 spares
+# 431 active cells of 2 gates, and 96 dummies from the 92 ring positions of 17 x 31
+# less 15 x 29 and the 4 spares
 test built-4 {the built nmos array has full dummy rings and a closed guard ring} -body {
-    if {![file isfile build/gds/nmos_array.gds]} {
-        error "build/gds/nmos_array.gds is missing"
+    foreach path {build/gds/nmos_array.gds build/netlist/nmos_array.spice} {
+        if {![file isfile $path]} {
+            error "$path is missing"
+        }
     }
-    rings --arrays 1 --rings 1 build/gds/nmos_array.gds
-} -result {0 {nmos_array pass: 1 mirror array (431 active, 96 dummy cells) with full dummy rings, 1 closed guard ring}}
+    rings --arrays 1 --rings 1 --netlist build/netlist/nmos_array.spice build/gds/nmos_array.gds
+} -result {0 {nmos_array pass: 1 mirror array (431 active, 96 dummy cells) with full dummy rings on pitch, 862 active gates as in the schematic, 1 closed guard ring}}
 
 # TopMetal2 stripe spans of a small array drawn in Magic, at half its height
 proc stripes {name parameters} {

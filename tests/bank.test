@@ -579,10 +579,11 @@ test bank_gds-6 {the ports of the saved top cell are numbered in the order of th
 } -result 1
 
 # 6 x 40 + 4 stacks on 14 x 18 with 8 spares and a ring of 16 x 20 - 14 x 18 = 68,
-# and 200 + 168 + 63 cells on 15 x 29 with 4 spares and a ring of 17 x 31 - 15 x 29 = 92
+# and 200 + 168 + 63 cells on 15 x 29 with 4 spares and a ring of 17 x 31 - 15 x 29 = 92;
+# 244 stacks of 6 gates and 431 series cells of 2
 test bank_gds-7 {the bank holds both arrays with full dummy rings and both guard rings} -body {
-    bank_test::rings --arrays 2 --rings 2 build/gds/bank.gds
-} -result {0 {bank pass: 2 mirror arrays (675 active, 172 dummy cells) with full dummy rings, 2 closed guard rings}}
+    bank_test::rings --arrays 2 --rings 2 --netlist build/netlist/bank.spice build/gds/bank.gds
+} -result {0 {bank pass: 2 mirror arrays (675 active, 172 dummy cells) with full dummy rings on pitch, 2326 active gates as in the schematic, 2 closed guard rings}}
 
 # the rings stand 0.5 um clear of 20 columns of 14.4 um and 31 of 3.4 um and are
 # 0.5 um wide, with 6.0 um between them: 288.0 + 105.4 + 6.0 + 4 x 1.0 = 403.4 um.

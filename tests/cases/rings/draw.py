@@ -199,10 +199,13 @@ def draw_ring(sheet, kind, llx, lly, urx, ury, fault=None, spur=False, **placing
 
 
 def draw_array(sheet, kind, columns, rows, fingers, width, length, spares=(), missing=(), untied=(),
-               shifts=None, stretch=0.0, ring="around", ring_fault=None, ring_spur=False, mesh=False):
+               shifts=None, lifts=None, cells=None, stretch=0.0, ring="around", ring_fault=None,
+               ring_spur=False, mesh=False):
     """grid of columns + 2 by rows + 2 cells: one-finger rows at the top and the
     bottom, columns of dummy stacks at both sides, actives inside; stretch
-    widens the space before the last column"""
+    widens the space before the last column, shifts and lifts move single
+    cells right and up, and cells gives a cell other fingers or another gate
+    length"""
     pitch = width + 2 * SIDE
     finger_height = END + 2 * SD + length + FINGER_MARGIN
     stack_height = 2 * END + (fingers + 1) * SD + fingers * length
@@ -215,16 +218,19 @@ def draw_array(sheet, kind, columns, rows, fingers, width, length, spares=(), mi
                 continue
             left = column * pitch + SIDE + (stretch if column == columns + 1 else 0.0)
             left += (shifts or {}).get((column, row), 0.0)
+            lift = (lifts or {}).get((column, row), 0.0)
+            own = (cells or {}).get((column, row), {})
+            gate = own.get("length", length)
             if row == 0:
-                draw_cell(sheet, kind, left, END, 1, width, length, [TAP_EDGE], True)
+                draw_cell(sheet, kind, left, END + lift, own.get("fingers", 1), width, gate, [TAP_EDGE], True)
             elif row == rows + 1:
-                bottom = total_height - finger_height + FINGER_MARGIN
-                draw_cell(sheet, kind, left, bottom, 1, width, length,
-                          [total_height - TAP_EDGE - TAP], True)
+                bottom = total_height - finger_height + FINGER_MARGIN + lift
+                draw_cell(sheet, kind, left, bottom, own.get("fingers", 1), width, gate,
+                          [total_height - TAP_EDGE - TAP + lift], True)
             else:
-                base = finger_height + (row - 1) * stack_height
+                base = finger_height + (row - 1) * stack_height + lift
                 dummy = column in (0, columns + 1) or (column, row) in spares
-                draw_cell(sheet, kind, left, base + END, fingers, width, length,
+                draw_cell(sheet, kind, left, base + END, own.get("fingers", fingers), width, gate,
                           [base + TAP_EDGE, base + stack_height - TAP_EDGE - TAP],
                           dummy and (column, row) not in untied)
 
@@ -374,9 +380,29 @@ def variant_layout(variant):
     }
     if variant in singles:
         return single("array", **singles[variant])
+    placed = {
+        "short_side": {"cells": {(0, 2): {"fingers": 5}}},
+        "short_spare": {"cells": {(2, 2): {"fingers": 5}}},
+        "long_spare": {"cells": {(2, 2): {"length": 0.6}}},
+        "doubled_edge": {"cells": {(2, 4): {"fingers": 2}}},
+        "long_corner": {"cells": {(0, 0): {"length": 0.6}}},
+    }
+    if variant in placed:
+        return single("array", **placed[variant])
     kind, _, value = variant.partition("_")
     if kind == "shift":
         return single("array", shifts={(2, 2): -float(value)})
+    if kind == "shifts":
+        first, second = (float(part) for part in value.split("_"))
+        return single("array", shifts={(0, 2): -first, (4, 1): second})
+    if kind == "lift":
+        return single("array", lifts={(2, 4): float(value)})
+    if kind == "sidecolumn":
+        return single("array", shifts={(4, row): float(value) for row in range(5)})
+    if kind == "ringrow":
+        return single("array", lifts={(column, 4): float(value) for column in range(5)})
+    if kind == "stackrow":
+        return single("array", lifts={(column, 2): float(value) for column in range(5)})
     if kind == "stretch":
         return small("small", stretch=float(value))
     if kind == "apart":

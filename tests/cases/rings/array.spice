@@ -1,0 +1,4 @@
+* eight active stacks of six fingers in a 3 x 3 pmos array with one spare
+.subckt array d g s b
+XM1 d g s b sg13_lv_pmos w=24u l=0.5u ng=6 m=8
+.ends

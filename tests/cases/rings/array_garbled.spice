@@ -1,0 +1,5 @@
+* a resistor line the count does not read
+.subckt array d g s b
+XM1 d g s b sg13_lv_pmos w=24u l=0.5u ng=6 m=8
+R1 d s 1k
+.ends

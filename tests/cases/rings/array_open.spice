@@ -1,0 +1,3 @@
+* a subcircuit without its end
+.subckt array d g s b
+XM1 d g s b sg13_lv_pmos w=24u l=0.5u ng=6 m=8

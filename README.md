@@ -25,7 +25,7 @@ Other targets:
 | `make tables` | regenerates the committed gm/ID tables in sizing/tables from the characterisation deck |
 | `make cost` | times operating points on the extracted unit cell and scales them to the bank |
 | `make lvs-taps` | the layout-versus-schematic stand-in for the stand-alone guard rings, which hold no device |
-| `make check-rings` | the layout check (`check/rings.py`): the dummy ring of every mirror array and the closure of every guard ring, in every built GDS |
+| `make check-rings` | the layout check (`check/rings.py`): the dummy ring, dummy kinds and placement of every mirror array, its active gates against the schematic netlist, and the closure of every guard ring, in every built GDS |
 | `make rc` | the bank's own RC netlist, build/rc/bank.spice, which signoff simulates as the extracted bank: Magic's extraction with simplified resistance networks, without the shorted dummies and with each cascode gate line as one node |
 | `make offsets` | the offset of each unit of the extracted `unit_array` against the mean of the other five at tt (`OFFSETS_NETLIST` names another netlist) |
 | `make agreement` | after `make signoff`, the ratio error of the dc bench at tt on the extracted bank against the estimate from the mean compliance of the six units (within a factor of 1.4, same sign) |
