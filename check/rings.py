@@ -477,10 +477,7 @@ def assign_gates(islands, records, bucket):
             island = islands[index]
             if island["box"].contains(centre) and island["polygon"].inside(centre):
                 island["records"].append(record)
-                island["gates"].append(record["size"][1:])
                 break
-    for island in islands:
-        island["gates"] = [(0, 0) if size[0] is None else size for size in island["gates"]]
 
 
 def clusters(islands, gap):
@@ -563,7 +560,9 @@ def pitch_fit(middles):
 
 
 def signature(island):
-    return (len(island["gates"]), tuple(sorted(island["gates"])))
+    """gate count and sizes of an island, an unmeasured gate as size 0"""
+    sizes = sorted((record["size"][1] or 0, record["size"][2] or 0) for record in island["records"])
+    return (len(sizes), tuple(sizes))
 
 
 def size_text(geometry, size):
@@ -690,7 +689,7 @@ def check(layout, top, expected_arrays, expected_rings, netlist=None):
     active_keys = {key(polygon.bbox()) for polygon in activ.overlapping(active_gates).each()}
     for polygon in activ.overlapping(gates).each():
         box = polygon.bbox()
-        islands.append({"box": box, "polygon": polygon, "active": key(box) in active_keys, "gates": [], "records": []})
+        islands.append({"box": box, "polygon": polygon, "active": key(box) in active_keys, "records": []})
     islands.sort(key=lambda island: key(island["box"]))
     assign_gates(islands, records, geometry.units(ARRAY_GAP))
 
