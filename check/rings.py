@@ -547,14 +547,17 @@ def line_place(middles, index):
 
 
 def pitch_fit(middles):
-    """largest distance of a line from the pitch, with the line and the pitch;
-    the pitch and its origin are medians, so that one displaced line is the
-    one named"""
+    """largest distance of a line from the pitch, with the line and the pitch.
+    Pitch and origin are medians over the inner lines (all lines where fewer
+    than four), the pitch of the steps between every two of them, so that
+    one displaced line, an outer one above all, is the one named"""
     indices = sorted(middles)
     if len(indices) < 3:
         return 0.0, None, None
-    pitch = statistics.median((middles[high] - middles[low]) / (high - low) for low, high in zip(indices, indices[1:]))
-    origin = statistics.median(middles[index] - pitch * index for index in indices)
+    basis = indices[1:-1] if len(indices) >= 4 else indices
+    pitch = statistics.median((middles[high] - middles[low]) / (high - low)
+                              for position, low in enumerate(basis) for high in basis[position + 1:])
+    origin = statistics.median(middles[index] - pitch * index for index in basis)
     worst = max(indices, key=lambda index: (abs(middles[index] - origin - pitch * index), -index))
     return abs(middles[worst] - origin - pitch * worst), worst, pitch
 
@@ -626,14 +629,14 @@ def check_grid(geometry, array):
                            "where a ring row holds one")
             if held[1][0] not in sizes:
                 raise Fail(f"{name}: the dummy at {position(column, row)} holds a gate of "
-                           f"{size_text(geometry, held[1][0])}, which no active stack holds")
+                           f"{size_text(geometry, held[1][0])}, unlike the gates of the most common active stack")
         elif held[0] != count:
             raise Fail(f"{name}: the dummy at {position(column, row)} holds "
                        f"{plural(held[0], 'gate')}, where an active stack holds {count}")
         elif held != reference:
             other = sorted(set(held[1]) - set(sizes)) or sorted(set(held[1]))
             raise Fail(f"{name}: the dummy at {position(column, row)} holds a gate of "
-                       f"{size_text(geometry, other[0])}, unlike the gates of an active stack")
+                       f"{size_text(geometry, other[0])}, unlike the gates of the most common active stack")
 
     # every island on its column and row, the columns and the stack rows on a
     # pitch, and both ring rows as far from the stack rows next to them

@@ -196,7 +196,7 @@ The layout check (``check/rings.py``) was run on copies of the built GDS with fa
      - A side dummy stack with the poly of one or more of its fingers removed and its island left in place (1 of 6 gates in the unit array, 1 of 2 in the NMOS array, 1 of 4 in the mirror array) passed, because an island with any gate counted as a complete dummy.
      - medium
      - A side dummy or spare must hold the gates of the most common active stack, and a dummy in the top or bottom ring row one gate of a stack's size.
-     - ``rings_built`` fingers cases (one gate cut at the side stack next to the lower left corner, in the middle of the left side and in the middle of the right side, and all but one cut) on the mirror, unit and NMOS arrays and both arrays of the bank, ``rings_kind-1`` to ``-5``, faults ``short_side_stack`` and ``short_side_stack_bank``
+     - ``rings_built`` fingers cases (one gate cut at the side stack next to the lower left corner, in the middle of the left side and in the middle of the right side, and all but one cut) on the mirror, unit and NMOS arrays and both arrays of the bank, ``rings_kind-1`` to ``-7``, faults ``short_side_stack`` and ``short_side_stack_bank``
    * - L2
      - A dummy removed at an outer position with no active neighbour passed: the four corners of each array, and the side stacks next to the corners in the unit array and the bank's PMOS array, whose corners hold spares.
      - medium
@@ -206,7 +206,7 @@ The layout check (``check/rings.py``) was run on copies of the built GDS with fa
      - A one-finger dummy moved up to 0.9 µm toward the ring, off its grid position, passed, because no pitch was checked.
      - low
      - Every island centre lies within 0.01 µm of its column and row, the columns and stack rows lie on a pitch, and both ring rows stand equally far from the stack rows.
-     - ``rings_built`` moved cases (the lower left corner finger moved out by 0.9 µm and 0.02 µm, the middle finger of the top row moved up by 0.355 µm and 0.02 µm) on the mirror, unit and NMOS arrays, ``rings_tolerance-11`` to ``-27``
+     - ``rings_built`` moved cases (the lower left corner finger moved out by 0.9 µm and 0.02 µm, the middle finger of the top row moved up by 0.355 µm and 0.02 µm) on the mirror, unit and NMOS arrays, ``rings_tolerance-11`` to ``-29``
    * - L4
      - A strap from a dummy's gate to the active gate line with the rail tie kept shorts the gate line to the rail. The mirror array read it as 2 active and 16 dummy cells instead of 4 and 14 and passed. In the unit and NMOS arrays the active count did not change at all.
      - low

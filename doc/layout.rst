@@ -304,9 +304,9 @@ Each array must pass these rules, in this order:
    * - dummy ring
      - Every grid position of the rectangle one position outside the active cells is occupied, corners included, and so is every position inside it.
    * - dummy kind
-     - A dummy in the top or bottom row of the rectangle holds one gate of a size that an active stack holds. A side dummy or a spare holds the gates of the most common active stack, the same number and the same widths and lengths.
+     - A dummy in the top or bottom row of the rectangle holds one gate of a size that the most common active stack holds. A side dummy or a spare holds the gates of the most common active stack, the same number and the same widths and lengths.
    * - placement
-     - Every island centre lies within 0.01 µm of the median of its column and of its row. The columns, and the rows that hold stacks, lie on a pitch within 0.01 µm (pitch and origin are medians, so one displaced line is the one named), and both ring rows stand equally far from the stack rows next to them within 0.01 µm.
+     - Every island centre lies within 0.01 µm of the median of its column and of its row. The columns, and the rows that hold stacks, lie on a pitch within 0.01 µm (pitch and origin are medians over the inner lines, or all lines where there are fewer than four, so one displaced line is the one named), and both ring rows stand equally far from the stack rows next to them within 0.01 µm.
    * - device count
      - For every gate size (type, finger width and length) of an active gate in the array, the active gates of that size in the whole cell equal the fingers (``ng`` times ``m``) of that size in the flattened schematic netlist, and so do the ones whose gate lies on a rail, where a rail of the schematic is any net that is the body of a transistor.
 

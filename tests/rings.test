@@ -399,7 +399,7 @@ test rings_kind-2 {a spare with one finger fewer fails} -body {
 
 test rings_kind-3 {a spare with longer gates fails} -body {
     rings --arrays 1 --rings 1 --netlist [case array] [drawn long_spare]
-} -result {1 {array fail: mirror array at (2, 1.34)-(38, 35.38) um: the dummy at the spare position (20, 18.47) um holds a gate of W 4 um and L 0.6 um, unlike the gates of an active stack}}
+} -result {1 {array fail: mirror array at (2, 1.34)-(38, 35.38) um: the dummy at the spare position (20, 18.47) um holds a gate of W 4 um and L 0.6 um, unlike the gates of the most common active stack}}
 
 test rings_kind-4 {a ring row dummy of two fingers fails} -body {
     rings --arrays 1 --rings 1 --netlist [case array] [drawn doubled_edge]
@@ -407,7 +407,25 @@ test rings_kind-4 {a ring row dummy of two fingers fails} -body {
 
 test rings_kind-5 {a corner dummy with a longer gate fails} -body {
     rings --arrays 1 --rings 1 --netlist [case array] [drawn long_corner]
-} -result {1 {array fail: mirror array at (2, 1.34)-(38, 35.38) um: the dummy at the lower left corner position (4, 2.2) um holds a gate of W 4 um and L 0.6 um, which no active stack holds}}
+} -result {1 {array fail: mirror array at (2, 1.34)-(38, 35.38) um: the dummy at the lower left corner position (4, 2.2) um holds a gate of W 4 um and L 0.6 um, unlike the gates of the most common active stack}}
+
+# the most common active stack is the reference, whichever kind is more common
+test rings_kind-6 {three narrow stacks among five wide ones: the dummies match the wide ones} -body {
+    rings --arrays 1 --rings 1 --netlist [case array_narrow_3] [drawn narrow_3]
+} -result {0 {array pass: 1 mirror array (8 active, 17 dummy cells) with full dummy rings on pitch, 48 active gates as in the schematic, 1 closed guard ring}}
+
+test rings_kind-7 {five narrow stacks among three wide ones: the wide dummies fail} -body {
+    rings --arrays 1 --rings 1 --netlist [case array_narrow_5] [drawn narrow_5]
+} -result {1 {array fail: mirror array at (2, 1.34)-(38, 35.38) um: the dummy at the lower left corner position (4, 2.19) um holds a gate of W 4 um and L 0.5 um, unlike the gates of the most common active stack}}
+
+# two side columns off the pitch by unequal amounts, in both orders: the larger is named
+test rings_tolerance-28 {the left column 0.05 um out and the right 0.1 um out: the right is named} -body {
+    rings --arrays 1 --rings 1 --netlist [case array] [drawn sidecolumns_0.05_0.1]
+} -result {1 {array fail: mirror array at (1.95, 1.34)-(38.1, 35.38) um: the column at x = 36.1 um stands 0.1 um off the 8 um pitch of the columns}}
+
+test rings_tolerance-29 {the left column 0.1 um out and the right 0.05 um out: the left is named} -body {
+    rings --arrays 1 --rings 1 --netlist [case array] [drawn sidecolumns_0.1_0.05]
+} -result {1 {array fail: mirror array at (1.9, 1.34)-(38.05, 35.38) um: the column at x = 3.9 um stands 0.1 um off the 8 um pitch of the columns}}
 
 # active gates against the schematic netlist
 

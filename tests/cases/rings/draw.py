@@ -221,16 +221,18 @@ def draw_array(sheet, kind, columns, rows, fingers, width, length, spares=(), mi
             lift = (lifts or {}).get((column, row), 0.0)
             own = (cells or {}).get((column, row), {})
             gate = own.get("length", length)
+            wide = own.get("width", width)
+            left += (width - wide) / 2
             if row == 0:
-                draw_cell(sheet, kind, left, END + lift, own.get("fingers", 1), width, gate, [TAP_EDGE], True)
+                draw_cell(sheet, kind, left, END + lift, own.get("fingers", 1), wide, gate, [TAP_EDGE], True)
             elif row == rows + 1:
                 bottom = total_height - finger_height + FINGER_MARGIN + lift
-                draw_cell(sheet, kind, left, bottom, own.get("fingers", 1), width, gate,
+                draw_cell(sheet, kind, left, bottom, own.get("fingers", 1), wide, gate,
                           [total_height - TAP_EDGE - TAP + lift], True)
             else:
                 base = finger_height + (row - 1) * stack_height + lift
                 dummy = column in (0, columns + 1) or (column, row) in spares
-                draw_cell(sheet, kind, left, base + END, own.get("fingers", fingers), width, gate,
+                draw_cell(sheet, kind, left, base + END, own.get("fingers", fingers), wide, gate,
                           [base + TAP_EDGE, base + stack_height - TAP_EDGE - TAP],
                           dummy and (column, row) not in untied)
 
@@ -397,6 +399,15 @@ def variant_layout(variant):
         return single("array", shifts={(0, 2): -first, (4, 1): second})
     if kind == "lift":
         return single("array", lifts={(2, 4): float(value)})
+    if kind == "narrow":
+        # the first given count of active stacks, in reading order, drawn 3.5 um wide
+        actives = [(column, row) for row in (3, 2, 1) for column in (1, 2, 3) if (column, row) != (2, 2)]
+        return single("array", cells={place: {"width": 3.5} for place in actives[:int(value)]})
+    if kind == "sidecolumns":
+        first, second = (float(part) for part in value.split("_"))
+        shifts = {(0, row): -first for row in range(5)}
+        shifts.update({(4, row): second for row in range(5)})
+        return single("array", shifts=shifts)
     if kind == "sidecolumn":
         return single("array", shifts={(4, row): float(value) for row in range(5)})
     if kind == "ringrow":
