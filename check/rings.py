@@ -495,9 +495,8 @@ def clusters(islands, gap):
 
 def grid_lines(spans):
     """line index of each span along one axis: a span joins a line when it
-    overlaps the line or a centre of the line lies within the span; an index
-    is left empty where the gap between two lines could hold the smallest
-    span with the smallest gap on both sides"""
+    overlaps the line; an index is left empty where the gap between two lines
+    could hold the smallest span with the smallest gap on both sides"""
     order = sorted(range(len(spans)), key=lambda index: spans[index][0] + spans[index][1])
     lines = []
     member = [0] * len(spans)
@@ -506,14 +505,13 @@ def grid_lines(spans):
         middle = low + high
         if lines:
             line = lines[-1]
-            if low < line["high"] or 2 * low <= line["last"]:
+            if low < line["high"]:
                 line["low"] = min(line["low"], low)
                 line["high"] = max(line["high"], high)
-                line["last"] = middle
                 line["middles"].append(middle)
                 member[index] = len(lines) - 1
                 continue
-        lines.append({"low": low, "high": high, "last": middle, "middles": [middle]})
+        lines.append({"low": low, "high": high, "middles": [middle]})
         member[index] = len(lines) - 1
 
     position = list(range(len(lines)))
